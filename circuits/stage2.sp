@@ -1,5 +1,6 @@
 * Stage two: integrator of x1 through one resistor, with a four-element DAC
-.subckt stage2 inp inn vref d2_3 d2_2 d2_1 d2_0 t3 t2 t1 t0 ib outp outn vdd vss
+.subckt stage2 inp inn vref d2_3 d2_2 d2_1 d2_0 t3 t2 t1 t0 ib outp outn cfp cfn vdd vss
+* cfp and cfn are the output plates of the integrating capacitors, tied to outp and outn one level up.
 
 * INTER-STAGE PATH
 xr12p inp sp vss rppd w=1u l={r12_l}   ; R12, the only path from stage one
@@ -8,14 +9,23 @@ xrcmp sp vss vss rppd w=1u l={r12_l}   ; Rcm = R12 sinks the 0.6 V common mode o
 xrcmn sn vss vss rppd w=1u l={r12_l}
 
 * FEEDBACK DAC, FOUR QUARTER-WEIGHT ELEMENTS
-xdac3 d2_3 vref sp sn vdd vss dac_steer rl={rd2_l} rw=1u sw={sw2_dac}
-xdac2 d2_2 vref sp sn vdd vss dac_steer rl={rd2_l} rw=1u sw={sw2_dac}
-xdac1 d2_1 vref sp sn vdd vss dac_steer rl={rd2_l} rw=1u sw={sw2_dac}
-xdac0 d2_0 vref sp sn vdd vss dac_steer rl={rd2_l} rw=1u sw={sw2_dac}
+* Each element has one Rd2 from vref and one to vss, steered to either side.
+xrs3 vref a3 vss rppd w=1u l={rd2_l}   ; Rd2, sets the quarter step against R12
+xrk3 b3 vss vss rppd w=1u l={rd2_l}
+xdac3 d2_3 a3 b3 sp sn vdd vss dac_switch sw={sw2_dac}
+xrs2 vref a2 vss rppd w=1u l={rd2_l}
+xrk2 b2 vss vss rppd w=1u l={rd2_l}
+xdac2 d2_2 a2 b2 sp sn vdd vss dac_switch sw={sw2_dac}
+xrs1 vref a1 vss rppd w=1u l={rd2_l}
+xrk1 b1 vss vss rppd w=1u l={rd2_l}
+xdac1 d2_1 a1 b1 sp sn vdd vss dac_switch sw={sw2_dac}
+xrs0 vref a0 vss rppd w=1u l={rd2_l}
+xrk0 b0 vss vss rppd w=1u l={rd2_l}
+xdac0 d2_0 a0 b0 sp sn vdd vss dac_switch sw={sw2_dac}
 
 * INTEGRATING CAPACITORS
-xcp outn sp t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}
-xcn outp sn t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}
+xcp cfn sp t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}
+xcn cfp sn t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}
 
 * AMPLIFIER
 xota sp sn outp outn vref ib vdd vss ota wi=48u cc=24u   ; smaller pair and Miller cap, C2 is a fifth of C1

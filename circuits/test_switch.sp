@@ -1,16 +1,13 @@
-* Test-mode input replacement: replica input resistors from a vref/2 common mode
-.subckt test_switch test vref vcm gp gn run vdd vss rl=77u rw=1u sw=8u
+* Test-mode input replacement: vref/2 common mode and the gates of the replica input resistors
+.subckt test_switch test vref vcm ap an gp gn run vdd vss sw=8u
 * run is high in normal operation and drives the series NMOS of the real input resistors.
-* In test mode those open and the replica pair takes their place, so the pins no longer matter.
+* In test mode those open and the replica pair from vcm to ap and an takes their place, so the pins
+* no longer matter. The replica resistors sit in the input resistor array, outside the cell.
 
 * COMMON-MODE DIVIDER
 xrdh vref vcm vss rppd w=1u l=385u   ; 100 kOhm, 3 uA from vref
 xrdl vcm vss vss rppd w=1u l=385u    ; equal half, vcm = vref/2
 xcvcm vcm vss cap_cmim w=20u l=20u   ; 0.6 pF, holds vcm through test-mode edges
-
-* REPLICA INPUT RESISTORS
-xrrp vcm ap vss rppd w={rw} l={rl}   ; same drawing as the input resistor
-xrrn vcm an vss rppd w={rw} l={rl}
 
 * REPLICA GATES AT THE VIRTUAL GROUNDS
 xtgpn ap tst gp vss sg13_lv_nmos w={sw} l=0.13u ng=4   ; same as the series NMOS, so the replica matches

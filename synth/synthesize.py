@@ -19,7 +19,9 @@ X2_UNIT = 0.125                      # x2 per side for one full-scale unit, smal
 # rppd at w = 1 um, fitted to ngspice at tt: R = slope * l + heads
 RPPD_OHM_PER_UM = 257.0
 RPPD_HEADS_OHM = 64.0
-RPPD_HALF_WIDTH_OHM_PER_UM = 508.3   # w = 0.5 um
+
+# R1 and Rd1 are strings of one unit, so their ratio is a ratio of counts
+R1_UNITS = 20
 
 
 @dataclass
@@ -219,10 +221,8 @@ def centre_capacitors(design):
 
 
 # OUTPUT FILES
-def rppd_length_um(ohms, width_um=1.0):
-    if width_um == 1.0:
-        return (ohms - RPPD_HEADS_OHM) / RPPD_OHM_PER_UM
-    return (ohms - RPPD_HEADS_OHM) / RPPD_HALF_WIDTH_OHM_PER_UM
+def rppd_length_um(ohms):
+    return (ohms - RPPD_HEADS_OHM) / RPPD_OHM_PER_UM
 
 
 def synthesize(design):
@@ -254,12 +254,14 @@ def write_outputs(result):
         json.dump({"note": banner, **result}, handle, indent=2)
         handle.write("\n")
     values = result["values"]
+    rd1_units = values["rd1"] / values["r1"] * R1_UNITS
+    if abs(rd1_units - 19) > 1e-9:
+        raise SystemExit(f"Rd1 is {rd1_units:.3f} units, but stage one draws it as 19")
     switch_dac1 = 8.0
     lines = [
         f"* Loop component values, {banner}",
-        f".param r1_l = {rppd_length_um(values['r1']):.2f}u",
-        f".param rd1_l = {rppd_length_um(values['rd1']):.2f}u",
-        f".param roff_l = {rppd_length_um(values['roff'], 0.5):.1f}u",
+        f".param unit1_l = {rppd_length_um(values['r1'] / R1_UNITS):.3f}u",
+        f".param roff_l = {rppd_length_um(values['roff']):.1f}u",
         f".param c1_mid = {values['c1'] * 1e12:.4f}p",
         f".param r12_l = {rppd_length_um(values['r12']):.2f}u",
         f".param rd2_l = {rppd_length_um(values['rd2']):.2f}u",

@@ -1,10 +1,7 @@
-* One NRZ feedback DAC element, steered at the virtual grounds
-.subckt dac_steer d vref outp outn vdd vss rl=73u rw=1u sw=8u
-* d = 1 draws current out of outp and pushes it into outn.
-
-* RESISTORS
-xrsrc vref a vss rppd w={rw} l={rl}   ; sources (vref - 0.3 V)/R into the side it is steered to
-xrsnk b vss vss rppd w={rw} l={rl}    ; sinks 0.3 V/R from the other side, so the common mode nets to zero
+* One NRZ feedback DAC element's steering switches, at the virtual grounds
+.subckt dac_switch d a b outp outn vdd vss sw=8u
+* d = 1 sends the source current at a into outn and draws the sink current at b out of outp.
+* The source resistor runs from vref to a and the sink resistor from b to vss, outside the cell.
 
 * STEERING SWITCHES AT 0.3 V
 * Break before make: each pair opens before its partner closes, so outp and outn are never joined.
@@ -37,4 +34,4 @@ xwg0 g0 vss cparasitic c=3f
 xwg1 g1 vss cparasitic c=3f
 xwa a vss cparasitic c=2f
 xwb b vss cparasitic c=2f
-.ends dac_steer
+.ends dac_switch
