@@ -25,7 +25,7 @@ vtest_source test_source 0 0
 run
 rusage tranpoints traniter > rusage.txt
 set wr_singlescale
-wrdata capture.txt v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply) i(vref_source)
+wrdata capture.txt v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply) i(vref_source) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 * STATE AFTER THE RAMP AND 64 CLOCKS
 let x1_cm = (v(xdut.x1p) + v(xdut.x1n))/2

@@ -14,7 +14,11 @@ SETTLE_CLOCKS = 64
 FIRST_CLOCK = 16              # logic levels are undecided while the supply ramps
 SEGMENTS = "low=-0.4,zero=0,high=0.4"
 SAMPLE_DELAY = 20e-9          # retimed bits move about 8 ns after the edge
+EDGE_DELAY = 0.1e-9           # comparator clock behind the pin clock
 BITS = ("y1", "y2_3", "y2_2", "y2_1", "y2_0")
+STATES = ("x1p", "x1n", "x2p", "x2n")
+FLASH_THRESHOLDS = (-0.15625, -0.052083, 0.052083, 0.15625)   # of vdd, differential
+DECISION_MARGIN = 0.01        # V, inputs closer than this to a threshold are not judged
 
 
 def read_rusage(path):
@@ -52,7 +56,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ.get("SIGNOFF_VREF", "0.6"))
     coefficients = bitstream.load_coefficients()
-    time, columns = bitstream.read_columns(run / "capture.txt", BITS + ("ivdd", "ivref"))
+    time, columns = bitstream.read_columns(run / "capture.txt", BITS + ("ivdd", "ivref") + STATES)
 
     clocks = SETTLE_CLOCKS + len(segments) * bitstream.SEGMENT_CLOCKS
     instants = np.arange(FIRST_CLOCK, clocks) * CLOCK_PERIOD + SAMPLE_DELAY
@@ -72,6 +76,23 @@ def main():
     settle = bits[SETTLE_CLOCKS - 32 - FIRST_CLOCK:SETTLE_CLOCKS - FIRST_CLOCK, 0]
     print(f"y1_toggles_before_first_segment = {int(np.count_nonzero(np.diff(settle)))}")
 
+    # DECISIONS AND SWING WHILE CONVERTING
+    converting = slice(SETTLE_CLOCKS - FIRST_CLOCK, None)
+    edges = np.arange(SETTLE_CLOCKS, clocks) * CLOCK_PERIOD + EDGE_DELAY
+    x1 = np.interp(edges, time, columns["x1p"] - columns["x1n"])
+    x2 = np.interp(edges, time, columns["x2p"] - columns["x2n"])
+    print(f"q1_against_sign = {bitstream.decisions_against_sign(x1, bits[converting, 0], DECISION_MARGIN)}")
+    thresholds = np.array(FLASH_THRESHOLDS) * vdd
+    print(f"flash_errors = {bitstream.flash_errors(x2, bits[converting, 1:], thresholds, DECISION_MARGIN)}")
+    start = SETTLE_CLOCKS * CLOCK_PERIOD
+    excursion = bitstream.rail_excursion_mv(time, [columns[name] for name in BITS], vdd, start, time[-1])
+    print(f"rail_excursion_mv = {excursion:.2f}")
+    x2_half = np.abs(columns["x2p"] - columns["x2n"]) / 2
+    for index, name in enumerate(names):
+        first = (SETTLE_CLOCKS + index * bitstream.SEGMENT_CLOCKS) * CLOCK_PERIOD
+        inside = (time >= first) & (time < first + bitstream.SEGMENT_CLOCKS * CLOCK_PERIOD)
+        print(f"x2_peak_{name}_v = {np.max(x2_half[inside]):.4f}")
+
     window_start = (SETTLE_CLOCKS + names.index(args.power_segment) * bitstream.SEGMENT_CLOCKS) * CLOCK_PERIOD
     window_stop = window_start + bitstream.SEGMENT_CLOCKS * CLOCK_PERIOD
     vdd_mw = bitstream.mean_power_mw(time, -columns["ivdd"], vdd, window_start, window_stop)
@@ -80,8 +101,10 @@ def main():
     print(f"vref_power_mw = {vref_mw:.4f}")
     print(f"power_mw = {vdd_mw + vref_mw:.4f}")
 
-    for name, value in read_rusage(run / "rusage.txt").items():
+    counts = read_rusage(run / "rusage.txt")
+    for name, value in counts.items():
         print(f"{name} = {value}")
+    print(f"iterations_per_point = {counts['tran_iterations'] / counts['tran_points']:.3f}")
 
 
 if __name__ == "__main__":

@@ -134,3 +134,42 @@ def mean_power_mw(time, current, volts, start, stop):
     values = np.interp(points, time, np.asarray(current, dtype=float))
     charge = np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2
     return charge * volts / (stop - start) * 1e3
+
+
+# DECISIONS AND WAVEFORM QUALITY
+def rail_excursion_mv(time, waves, vdd, start, stop):
+    """Largest excursion of any wave above vdd or below 0 between two instants, in mV."""
+    time = np.asarray(time, dtype=float)
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise MeasurementError("excursion window lies outside the capture")
+    inside = (time >= start) & (time <= stop)
+    worst = 0.0
+    for wave in waves:
+        values = np.asarray(wave, dtype=float)[inside]
+        worst = max(worst, float(np.max(values - vdd)), float(np.max(-values)))
+    return worst * 1e3
+
+
+def decisions_against_sign(inputs, decisions, threshold):
+    """Clocks whose 0/1 decision disagrees with the sign of an input beyond +-threshold."""
+    inputs = np.asarray(inputs, dtype=float)
+    decisions = np.asarray(decisions)
+    if inputs.shape != decisions.shape or inputs.ndim != 1 or not len(inputs):
+        raise MeasurementError("one decision is needed for each input")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("decisions must be 0 or 1")
+    clear = np.abs(inputs) > threshold
+    return int(np.count_nonzero(clear & ((inputs > 0) != (decisions == 1))))
+
+
+def flash_errors(inputs, thermometer, thresholds, margin):
+    """Clocks whose flash code differs from the count of thresholds below the input, away from them."""
+    inputs = np.asarray(inputs, dtype=float)
+    bits = np.asarray(thermometer)
+    thresholds = np.sort(np.asarray(thresholds, dtype=float))
+    if bits.ndim != 2 or bits.shape != (len(inputs), len(thresholds)):
+        raise MeasurementError("one thermometer code is needed for each input")
+    distance = np.min(np.abs(inputs[:, None] - thresholds[None, :]), axis=1)
+    expected = np.sum(inputs[:, None] > thresholds[None, :], axis=1)
+    clear = distance > margin
+    return int(np.count_nonzero(clear & (bits.sum(axis=1) != expected)))

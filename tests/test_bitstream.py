@@ -158,3 +158,52 @@ def test_missing_and_garbled_files_fail(tmp_path):
     broken.write_text('{"h1": [1.0], "h2": []}')
     with pytest.raises(bitstream.MeasurementError):
         bitstream.load_coefficients(broken)
+
+
+# DECISIONS AND WAVEFORM QUALITY
+def test_rail_excursion_reads_both_rails_inside_the_window():
+    time = np.linspace(0.0, 10.0, 11)
+    high = np.full(11, 1.2)
+    high[5] = 1.23
+    low = np.zeros(11)
+    low[7] = -0.05
+    low[1] = -0.5
+    assert math.isclose(bitstream.rail_excursion_mv(time, [high, low], 1.2, 2.0, 10.0), 50.0)
+    assert math.isclose(bitstream.rail_excursion_mv(time, [low, high], 1.2, 2.0, 6.0), 30.0)
+
+
+def test_rail_excursion_window_outside_capture_fails():
+    time = np.linspace(0.0, 1.0, 5)
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.rail_excursion_mv(time, [np.zeros(5)], 1.2, 0.5, 2.0)
+
+
+def test_decisions_against_sign_skip_small_inputs_and_count_both_signs():
+    inputs = [0.05, -0.05, 0.005, -0.02, 0.2]
+    decisions = [1, 1, 0, 0, 0]
+    assert bitstream.decisions_against_sign(inputs, decisions, 0.01) == 2
+    assert bitstream.decisions_against_sign(inputs, [1, 0, 0, 0, 1], 0.01) == 0
+
+
+def test_decisions_need_one_bit_per_input():
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.decisions_against_sign([0.1, 0.2], [1], 0.01)
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.decisions_against_sign([0.1], [0.5], 0.01)
+
+
+def test_flash_errors_against_thresholds():
+    thresholds = [0.1875, -0.0625, 0.0625, -0.1875]
+    inputs = np.array([-0.3, -0.1, 0.0, 0.1, 0.3, 0.07])
+    right = np.array([[0, 0, 0, 0], [1, 0, 0, 0], [1, 1, 0, 0], [1, 1, 1, 0], [1, 1, 1, 1], [1, 1, 0, 0]])
+    assert bitstream.flash_errors(inputs, right, thresholds, 0.01) == 0
+    wrong = right.copy()
+    wrong[4] = [1, 1, 1, 0]
+    wrong[0] = [1, 0, 0, 0]
+    assert bitstream.flash_errors(inputs, wrong, thresholds, 0.01) == 2
+    assert bitstream.flash_errors(inputs[::-1], wrong[::-1], thresholds, 0.01) == 2
+
+
+def test_flash_errors_shape_mismatch_fails():
+    with pytest.raises(bitstream.MeasurementError):
+        bitstream.flash_errors([0.0, 0.1], [[1, 1, 0, 0]], [-0.1, 0.0, 0.1, 0.2], 0.01)
