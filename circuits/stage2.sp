@@ -31,9 +31,21 @@ xcn cfp sn t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}
 xota sp sn outp outn vref ib vdd vss ota wi=48u cc=24u   ; smaller pair and Miller cap, C2 is a fifth of C1
 
 * WIRE LOAD ESTIMATES
-* About 0.1 fF per um of route, stage two being about half the size of stage one.
-xwsp sp vss cparasitic c=5f
-xwsn sn vss cparasitic c=5f
+* About 0.1 fF per um of route, stage two being about half the size of stage one. The shared cells
+* carry no estimates of their own since stage one is drawn, so the capacitor plates and the DAC2
+* resistor heads get theirs here.
+xwsp sp vss cparasitic c=7f
+xwsn sn vss cparasitic c=7f
 xwop outp vss cparasitic c=20f
 xwon outn vss cparasitic c=20f
+xwcp cfp vss cparasitic c=4f
+xwcn cfn vss cparasitic c=4f
+xwa3 a3 vss cparasitic c=2f
+xwb3 b3 vss cparasitic c=2f
+xwa2 a2 vss cparasitic c=2f
+xwb2 b2 vss cparasitic c=2f
+xwa1 a1 vss cparasitic c=2f
+xwb1 b1 vss cparasitic c=2f
+xwa0 a0 vss cparasitic c=2f
+xwb0 b0 vss cparasitic c=2f
 .ends stage2
