@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: setup synth check-synth modulator test unit signoff pending clean
+.PHONY: setup synth check-synth modulator test unit signoff pending clean layout robustness
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -22,17 +22,41 @@ check-synth: $(VENV)/ready
 	$(PY) synth/synthesize.py --check
 
 # The main job: the whole modulator at the typical corner
-modulator: setup check-synth
+modulator: setup check-synth layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt --samples 0
 
 unit: setup
 	$(PY) -m pytest -q tests
 
-signoff: setup check-synth
+signoff: setup check-synth layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || exit 1; \
 	done
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage1.py
+
+# Crossed corners, run once and outside CI
+.PHONY: crossed
+crossed: setup layout
+	@status=0; \
+	signoff sim signoff/crossed/crossed.toml ota1_loop ota2_loop noise1 quantizer bias_startup dac_edge \
+		--corner ss_fast_passives,ff_slow_passives,fast_passives_cold --out build/crossed/passives -j 2 || status=1; \
+	signoff sim signoff/crossed/crossed.toml quantizer dac_edge --corner sf,fs --out build/crossed/skewed -j 2 || status=1; \
+	exit $$status
+
+# Ten more mismatch draws and the typical run at two other step ceilings, outside CI
+ROBUST_SEEDS := 17
+ROBUST_CEILINGS := 0.25n 1n
+robustness: setup check-synth layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt \
+		--samples 10 --seed $(ROBUST_SEEDS) --out build/robustness/seeds || true
+	for ceiling in $(ROBUST_CEILINGS); do \
+		PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt \
+			--samples 0 --at tmax=$$ceiling --out build/robustness/tmax_$$ceiling || true; \
+	done
+	! grep -l -i "timestep too small" -r build/robustness --include=run.log
 
 pending:
 	@echo "== signoff/pending"

@@ -24,7 +24,8 @@ DECISION_MARGIN = 0.01        # V, inputs closer than this to a threshold are no
 def read_rusage(path):
     text = Path(path).read_text()
     figures = {}
-    for key, name in (("Transient timepoints", "tran_points"), ("Transient iterations", "tran_iterations")):
+    for key, name in (("Transient timepoints", "tran_points"), ("Transient iterations", "tran_iterations"),
+                      ("Rejected timepoints", "tran_rejected")):
         match = re.search(rf"{key}\s*=\s*(\d+)", text)
         if not match:
             raise bitstream.MeasurementError(f"{path} has no '{key}'")

@@ -19,7 +19,7 @@ vtest_source test_source 0 pwl(0 {vdd} {t2} {vdd} {t2 + edge} 0)
 
 .control
 run
-rusage tranpoints traniter > rusage.txt
+rusage tranpoints traniter accept rejected > rusage.txt
 set wr_singlescale
 wrdata capture.txt v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply) i(vref_source) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc

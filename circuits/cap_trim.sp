@@ -49,9 +49,4 @@ xi2n tb2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi2p tb2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xi3n tb3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xi3p tb3 t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* WIRE LOAD ESTIMATES
-* About 0.1 fF per um of route, the bus across the array being about cmid/20fF um long.
-xwtop top vss cparasitic c={cmid*0.005}
-xwbot bot vss cparasitic c={cmid*0.003}
 .ends cap_trim

@@ -12,12 +12,16 @@ xsbn b g0 outn vss sg13_lv_nmos w={sw} l=0.13u ng=4
 
 * NON-OVERLAP GENERATOR
 * Cross-coupled NOR pair, so a gate rises only after its partner has fallen below the NOR threshold.
-* The true input passes an always-on transmission gate that matches the inverter's delay, because a
-* later move on one edge lengthens every pulse of one sign.
-xdbn db d vss vss sg13_lv_nmos w=0.5u l=0.13u   ; input inverter, loads the retimer lightly
-xdbp db d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xdtn d vdd dt vss sg13_lv_nmos w=1u l=0.13u     ; always on, sized so both edges move within 8 ps of each other
-xdtp d vss dt vdd sg13_lv_pmos w=2u l=0.13u
+* An inner inverter feeds both NOR inputs, the true one through a second inverter and the complement
+* through an always-on transmission gate. The retimer's edge and the d1 wire reach the NORs only
+* through the inner inverter, and a load added to both dt and db moves the two edges nearly alike.
+* A later move on one edge lengthens every pulse of one sign, so both paths are drawn alike.
+xinn nd d vss vss sg13_lv_nmos w=2u l=0.13u     ; inner inverter, drives both paths and the nd wire
+xinp nd d vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdtn dt nd vss vss sg13_lv_nmos w=1u l=0.13u    ; true path
+xdtp dt nd vdd vdd sg13_lv_pmos w=2.5u l=0.13u  ; wider than the transmission gate's PMOS, centres the extracted skew
+xdbn nd vdd db vss sg13_lv_nmos w=1u l=0.13u    ; always on, complement path
+xdbp nd vss db vdd sg13_lv_pmos w=2u l=0.13u
 
 xg1na g1 db vss vss sg13_lv_nmos w=1u l=0.13u   ; NOR g1 = !(db | g0), drives two switch gates
 xg1nb g1 g0 vss vss sg13_lv_nmos w=1u l=0.13u
@@ -27,11 +31,4 @@ xg0na g0 dt vss vss sg13_lv_nmos w=1u l=0.13u   ; NOR g0 = !(dt | g1), mirror of
 xg0nb g0 g1 vss vss sg13_lv_nmos w=1u l=0.13u
 xg0pa g0p dt vdd vdd sg13_lv_pmos w=3u l=0.13u
 xg0pb g0 g1 g0p vdd sg13_lv_pmos w=3u l=0.13u
-
-* WIRE LOAD ESTIMATES
-* About 0.1 fF per um, switch gates about 30 um from the NOR, resistor heads about 20 um from the switches.
-xwg0 g0 vss cparasitic c=3f
-xwg1 g1 vss cparasitic c=3f
-xwa a vss cparasitic c=2f
-xwb b vss cparasitic c=2f
 .ends dac_switch

@@ -46,14 +46,4 @@ xmc2 cd2 vocm ctail vss sg13_lv_nmos w=16u l=1u ng=4
 xmcd1 cd1 cd1 vdd vdd sg13_lv_pmos w=8u l=1u ng=2           ; low-impedance diode load, keeps the CMFB pole high
 xmcd2 cd2 cd2 vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmcm tail cd1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4          ; twice the diode, range 0 to 40 uA around 20 uA
-
-* WIRE LOAD ESTIMATES
-* About 0.1 fF per um of route, the input pair and the Miller capacitors being about 50 um apart.
-xwo1n o1n vss cparasitic c=5f
-xwo1p o1p vss cparasitic c=5f
-xwtail tail vss cparasitic c=8f
-xwcms cms vss cparasitic c=3f
-xwcd1 cd1 vss cparasitic c=3f
-xwvbc vbc vss cparasitic c=5f
-xwvbc2 vbc2 vss cparasitic c=5f
 .ends ota

@@ -33,13 +33,6 @@ xcn cfp sn t3 t2 t1 t0 vdd vss cap_trim cmid={c1_mid}
 
 * AMPLIFIER
 xota sp sn outp outn vref ib vdd vss ota
-
-* WIRE LOAD ESTIMATES
-* About 0.1 fF per um of route between the resistor arrays, the capacitor arrays and the OTA.
-xwsp sp vss cparasitic c=8f
-xwsn sn vss cparasitic c=8f
-xwop outp vss cparasitic c=15f
-xwon outn vss cparasitic c=15f
 .ends stage1
 
 * Unit resistor strings of the matched array

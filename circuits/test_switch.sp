@@ -20,11 +20,4 @@ xbrn run test vss vss sg13_lv_nmos w=1u l=0.13u   ; drives the four series and r
 xbrp run test vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbtn tst run vss vss sg13_lv_nmos w=1u l=0.13u
 xbtp tst run vdd vdd sg13_lv_pmos w=2u l=0.13u
-
-* WIRE LOAD ESTIMATES
-* About 0.1 fF per um, run and tst reach across the input resistor array, about 100 um.
-xwrun run vss cparasitic c=10f
-xwtst tst vss cparasitic c=10f
-xwgp gp vss cparasitic c=3f
-xwgn gn vss cparasitic c=3f
 .ends test_switch

@@ -144,3 +144,79 @@ Second review
      - Each current is compared with the conducting operating point, found separately and checked
        to conduct, at the same corner and temperature.
      - ``benches/bias_startup.sp``; the planted start-up fault must fail bias_startup.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The long runs stop with "timestep too small" at fast digital events (mismatch sample 3 at
+       0.657 us every time).
+     - Traced by cut-down decks to the trapezoidal rule ringing on the femtosecond inner node of
+       every MIM capacitor (the kit's 55 mOhm series resistor), and to Gear steps landing across
+       the retiming receivers' transitions. The long benches use Gear with a 0.25 ns step ceiling.
+       The cut-down runs and their results are in ``doc/design_notes.md``.
+     - Every long run in CI completes or stands in ``signoff/pending`` with its stop;
+       ``make robustness`` runs ten more mismatch draws and two other step ceilings.
+   * - C2
+     - high
+     - Retimed bits ring from point to point (y1 from -58 mV to 1.261 V at tt).
+     - Gear integration, which does not ring on these nodes.
+     - Rows retimed_rails, retimed_rails_mismatch and retimed_rails_test_mode hold the largest
+       excursion of y1 and y2 beyond the rails while converting to 20 mV.
+   * - C3
+     - medium
+     - With a 1 ns ceiling Q1 decided against x1 at -164 mV after a decision at +0.7 mV.
+     - The quantizer bench has a case with a decision at 0.5 mV followed by one of the other sign
+       at 150 mV, both signs, every comparator.
+     - Row quantizer_recovery (``quantizer.wrong_after_small``) at every corner and temperature;
+       rows q1_sign, q1_sign_mismatch and q1_sign_test_mode count Q1 decisions against the sign of
+       x1 beyond 10 mV in the long runs.
+   * - C4
+     - medium
+     - The loop benches built stage one again by hand, so the extracted core would never be judged.
+     - Stage one and stage two bring their capacitors' output plates out as ports (cfp, cfn), and
+       the loop, noise and DAC edge benches instantiate the stage cells and open the loops there.
+     - ``benches/ota1_loop.sp`` on the extracted stage one; ``benches/ota2_loop.sp`` on stage two.
+   * - C5
+     - medium
+     - Every clock cost at least 125 time points, and CI's long runs came to about 330 CPU-minutes.
+     - The long runs print their time points, Newton iterations, rejected steps and iterations per
+       point, and .ci/run prints CI's CPU time against the 170 CPU-minute budget.
+     - ``benches/modulator_post.py`` figures; CI log. The budget is not met yet (see the pending
+       list and the README).
+   * - C6
+     - medium
+     - Flash kickback narrows stage two's range near full scale.
+     - The test-mode bench continues at +0.95 FS after test mode, where x2 and the flash decisions
+       are checked.
+     - Rows stage2_near_fs_swing (x2 within 0.25 V per side) and stage2_near_fs_flash (no flash
+       decision against x2 beyond 10 mV from a threshold), every corner.
+   * - C7
+     - low
+     - The planted start-up fault's changed line kept the correct line's comment.
+     - The changed line says what the faulted device does.
+     - ``tests/faults/startup_sense_gate_on_pb.patch`` (read).
+   * - C8
+     - high
+     - The DC figures moved with the step ceiling (sample 4: 0.481 %FS at 0.25 ns, 2.610 %FS at
+       1 ns).
+     - The ceiling stays at 0.25 ns, and the typical run and the worst mismatch sample are run
+       again at half of it.
+     - The step study in ``doc/design_notes.md``.
+   * - C9
+     - medium
+     - The modulator's own offset at zero input (-0.11 %FS) already misses test_mode_zero's 0.1 %FS.
+     - Roff is drawn at R1's width from the same rppd, its length from the same fit, and R1, Rd1 and
+       the replica are strings of one unit, so the subtracted constant follows the drawn ratio.
+     - Row test_mode_zero at every corner, with the modulator's zero-input segment printed beside
+       it (``modulator.dc_zero_pct``).

@@ -28,9 +28,12 @@ cy22 y2_2 0 5f
 cy21 y2_1 0 5f
 cy20 y2_0 0 5f
 
-* Without the shunt, ngspice's step control fails at the delayed retiming edge in some runs. It
-* stays out of the block benches, where it stopped the bias start-up runs instead.
-.options rshunt=1e11
-.tran 0.25n {tstop}
+* STEP CONTROL
+* Gear integration, because the trapezoidal rule rings on the stiff nodes of this circuit (the MIM
+* capacitors' series resistance and the logic outputs) and then fails its own error test. The step
+* ceiling keeps a step from landing across a whole receiver or latch transition.
+.options method=gear rshunt=1e11
+.param tmax = 0.25n
+.tran 0.25n {tstop} 0 {tmax}
 .save v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply) i(vref_source) v(vdd)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.ib1) v(xdut.ib2)

@@ -32,18 +32,34 @@ nets.
 | --- | --- | --- |
 | ota | inp inn outp outn vocm ibias vdd vss | two-stage Miller OTA, PMOS input, continuous-time CMFB |
 | cap_trim | top bot t3 t2 t1 t0 vdd vss | C_mid (0.745 + 0.034 code), series switch at the virtual ground, shunt when off |
-| dac_steer | d vref outp outn vdd vss | one NRZ element, resistors from vref and to vss steered break before make |
+| dac_switch | d a b outp outn vdd vss | one NRZ element's steering switches, break before make, resistors outside |
 | strongarm | inp inn refp refn clk q qb vdd vss | StrongARM with signal and reference pairs, SR latch |
 | retimer | clk clk_cmp d1 d2_3..d2_0 y1 y2_3..y2_0 vdd vss | clock buffer, RC delay line, five retiming latches |
 | bias | ib1 ib2 vdd vss | beta multiplier with level-sensing start-up, 10 uA sinks |
-| test_switch | test vref vcm gp gn run vdd vss | vref/2 divider, replica R1 pair and its gates, series NMOS control |
-| stage1 | inp inn vref test d1 t3..t0 ib outp outn vdd vss | R1, series NMOS, test switch, Roff, DAC1, two trim arrays, OTA1 |
-| stage2 | inp inn vref d2_3..d2_0 t3..t0 ib outp outn vdd vss | R12, Rcm, four DAC2 elements, two trim arrays, OTA2 |
+| test_switch | test vref vcm ap an gp gn run vdd vss | vref/2 divider, the replica pair's gates, series NMOS control |
+| stage1 | inp inn vref test d1 t3..t0 ib outp outn cfp cfn vdd vss | the drawn core: R1, Rd1 and the replica as strings of one rppd unit, series NMOS, test switch, Roff, DAC1, two trim arrays, OTA1 |
+| stage2 | inp inn vref d2_3..d2_0 t3..t0 ib outp outn cfp cfn vdd vss | R12, Rcm, four DAC2 elements, two trim arrays, OTA2 |
 | hebquill | vinp vinn vref clk test trim1_3..0 trim2_3..0 y1 y2_3..0 vdd vss | the analog top |
 
-The loop values (R1 = 20 kOhm, Rd1 = 0.95 R1, Roff = 40 R1, C1, R12, Rd2, C2) are written by the
-synthesis script into `circuits/loop_values.sp` and `synth/loop_coefficients.json`, which the stages,
-the benches and the measurement code read.
+The stages bring their integrating capacitors' output plates out as cfp and cfn, which the top ties
+to outp and outn, so that a loop bench can open each loop between the amplifier and its capacitors.
+
+The loop values (R1 = 20 kOhm as 20 units of 1 kOhm, Rd1 = 19 units, Roff = 40 R1 at R1's width,
+C1, R12, Rd2, C2) are written by the synthesis script into `circuits/loop_values.sp` and
+`synth/loop_coefficients.json`, which the stages, the benches, the layout script and the
+measurement code read.
+
+## Layout
+
+Stage one is drawn by `layout/stage1.py`, a KLayout script that places the kit's PCells and routes
+them by hand (`make layout` writes `build/gds/stage1.gds`, which is not committed). R1, Rd1 and the
+replica pair sit in one interdigitated row of 118 equal units with dummies at both ends, each trim
+array is a common-centroid row with dummies, and OTA1's input and load pairs are in common centroid.
+`signoff/stage1.toml` checks it with the kit's DRC deck and LVS, and holds DAC1's current ratio to
+the input path on the extracted netlist. In `signoff/hebquill.toml` stage one is a listed cell with
+its layout, so every bench that holds stage one simulates its extracted netlist (capacitance only).
+
+![Stage one as drawn by layout/stage1.py](doc/stage1_layout.png)
 
 ## Results
 

@@ -120,6 +120,32 @@ showed them.
   comparator edge, and the node named is only where the error showed. The runs that stop are listed
   in the pending list with their rows, and finding the device behind them is the next step (mismatch
   sample 3 stops at 0.657 us every time, so it can be cut down block by block).
+- **The step failures were traced to the integration, at two kinds of node.** We cut the failing
+  decks down block by block, outside CI, on the schematic of the first cut, and ran each cut for
+  20 us. The runs are deterministic, so a cut either reproduces its stop or does not.
+  - With the trapezoidal rule, a deck of the five comparators, the ladder, the retimer and the DAC
+    switches, fed from fixed sines at mismatch sample 3, stops at 0.254 us with a 1 ns ceiling. At
+    the stop, the comparator's output inverter node alternates by up to 40 mV from point to point
+    and the step has grown to 0.9 ns with nothing switching. The same deck runs the whole 20 us
+    when the kit's MIM capacitor is replaced by its own capacitor model without the 55 mOhm series
+    resistor of the kit's cap_cmim subcircuit. That resistor gives every MIM capacitor an inner node
+    with a time constant of femtoseconds, and the trapezoidal rule rings on such a node without
+    decay. The ringing current reaches the comparator and ladder nodes, and the truncation-error
+    test then fails at every step size down to 1e-21 s. On the whole modulator with a 1 ns ceiling,
+    sample 3 stopped at 5.79 us with the kit's capacitor and completed with the resistor-free one.
+  - With Gear integration, which does not ring, the retiming delay line fails instead. The delay
+    line with its output inverter and the five retiming latches alone, clocked as in the
+    modulator, stops at 0.51 us with a 2 ns ceiling, in the second receiver's transition. Every
+    Gear stop we saw (the typical run at 1.60 us with a 1 ns ceiling, sample 3 at 16.98 us, the
+    cut decks) fell in that transition, where a step of about 0.8 ns had just been accepted on the
+    slow RC ramp before the receiver output fell. Receivers with 0.13 um channels instead of 0.5 um
+    ran the whole 20 us of the same cut. Gear also rejected about a quarter of its steps on the
+    delay line alone and took up to 10 Newton iterations a point on the whole modulator.
+  - The kit's capacitor model cannot change, so the cure has to be an integration that does not
+    ring with a step ceiling short against the receiver and latch transitions. The long benches
+    now use Gear with a 0.25 ns ceiling. Runs with larger ceilings are cheaper but not converged
+    (the trapezoidal typical run at 1 ns read -1.38, -2.18 and -0.43 %FS, and retimed bits rang
+    by 74 mV beyond the rails), so the ceiling stays where the figures agree with a finer one.
 - **Test mode moved to a bench of its own.** A fourth segment in the modulator run would have made the
   longest CI run longer still. The test-mode bench holds the pins at +0.4 FS at every corner.
 
