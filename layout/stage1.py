@@ -270,7 +270,7 @@ for side, bottom_net in (("p", "sp"), ("n", "sn")):
         trim_n.append(("n", 0.3, 0.13, 1, "vss", f"t{k}", f"{side}tb{k}"))
 # DAC1's logic sits between its two steering pairs. The true path (NOR g0 and its inverter) and the
 # complement path (NOR g1 and its transmission gate) are the same devices in the same order on both
-# sides of the input inverter, in both rows, and each pair keeps its g0 switch first. dt and db, and
+# sides of the inner inverter, in both rows, and each pair keeps its g0 switch first. dt and db, and
 # g0 and g1, then have tracks of equal length with drops in the same places.
 TRUE_N = [("n", DAC["g0na"], 0.13, 1, "vss", "dt", "g0"), ("n", DAC["g0nb"], 0.13, 1, "vss", "g1", "g0"),
           ("n", DAC["dtn"], 0.13, 1, "vss", "nd", "dt")]
@@ -318,7 +318,7 @@ channel_a = Channel(n_top + 1.2, A_NETS)
 for device in nrow:
     drop(device, channel_a, below=links_high)
 
-# PMOS row: replica gate helpers, mode buffers, NOR pull-ups and the trim code inverters. Its drops
+# PMOS row: replica gate helpers, mode buffers, DAC1's logic and the trim code inverters. Its drops
 # run on Metal4, so they cross the NMOS row's Metal2 drops freely.
 y_p = snap(channel_a.top + 3.0, 0.01)
 trim_p = [("p", 0.6, 0.13, 1, "vdd", f"t{k}", f"{side}tb{k}") for side in "pn" for k in range(4)]
