@@ -149,6 +149,73 @@ showed them.
 - **Test mode moved to a bench of its own.** A fourth segment in the modulator run would have made the
   longest CI run longer still. The test-mode bench holds the pins at +0.4 FS at every corner.
 
+## Stage one drawn
+
+- **DAC1's edge skew followed the wire on its input.** On the first extracted stage one the skew
+  was +2.4 ps at tt, -23.0 ps at ss_cold and +19.1 ps at ff_hot (limit 10 ps). Equal wire added to
+  both NOR inputs made it worse (+21 to +39 ps with 8 fF each on the schematic), because the true
+  path copied the slow edge of d1 through the always-on transmission gate while the complement
+  path got a fresh edge from its inverter. An inner inverter now drives both paths, the true one
+  through a second inverter and the complement through the transmission gate, and the layout puts
+  DAC1's logic between its two steering pairs with dt, db, g0 and g1 on tracks of equal length.
+  The extracted skew is -3.4 to +2.9 ps at the three corners and three temperatures (dac_edge on
+  the extracted stage one, outside CI).
+- **Equal units for the matched resistors.** R1, Rd1 and the replica pair are strings of one 1 kOhm
+  rppd unit, 20, 19 and 20 of them, so the netlist that is simulated has the same contact heads as
+  the drawn array and the ratios are counts. Roff is drawn at R1's width, 40 R1 long from the same
+  fit, so rppd's width bias no longer enters the idle offset against Rd1.
+- **The shared cells lost their wire estimates.** LVS refuses the ideal capacitors of the
+  estimates, so ota, cap_trim, dac_switch and test_switch carry none. Stage one is simulated from
+  its extraction, and stage two adds estimates on its own nets (plates, virtual grounds, outputs,
+  DAC2 resistor heads). OTA2's inner nodes and DAC2's steering gates now carry no estimate, which
+  is a gap of about 40 fF against the first cut.
+- **The loop benches open the loops at the capacitor plates.** A(0) is the pin-to-output gain at
+  1 Hz divided by the resistor divider at the virtual ground, a ratio of unit counts. Stage one's
+  CMFB margin can only be reached through the ports once the cell is extracted, so it is estimated
+  from the reference-to-output common-mode response, T = H/(1 - H). This reads 2.5 to 4 degrees
+  below a cut inside the amplifier, because the sense capacitors divide against the CMFB gate, so
+  the estimate errs low. Stage two is not drawn, and ota2_loop still cuts at the CMFB resistor.
+- **OTA1's common-mode loop loses its margin once drawn.** On the extracted stage one the port
+  estimate of the CMFB margin reads 45.8 degrees at ff_hot and -40 C and 51.1 degrees at tt, 27 C,
+  at trim code 0 (code 15: 49.2 and 54.3), against 56.7 and 62.1 degrees for the same estimate on
+  the schematic (ota1_loop in the CI run of this change). The method reads 2.5 to 4 degrees low, so
+  about 8 to 11 degrees come from the drawn wiring on the CMFB sense and gate nets. The row
+  ota1_cm_pm stands in the pending list until the CMFB loop is compensated for the drawn loads.
+- **The DAC edge bench is slow on the extracted stage one.** Its operating point needs gmin
+  stepping, and a run took from about 7 to 27 minutes of wall time on the loaded machine, against
+  about a minute on the schematic. It holds the rows, but it is no longer a short bench for the
+  layout fault's reruns.
+
+## Crossed corners
+
+`make crossed` runs the block benches once, outside CI, at corners that cross the locked ones
+(`signoff/crossed/crossed.toml`): slow transistors with fast passives at 1.08 V and -40 C, fast
+transistors with slow passives at 1.08 V and 105 C, fast passives on typical transistors at 1.2 V
+and -40 C, and sf and fs transistors for the comparators and the DAC switch. Each short bench also
+runs at -40, 27 and 105 C where its row asks. The table is from one run on this tree, with stage
+one extracted.
+
+| Row | Limit | Worst | Where | Result |
+| --- | --- | --- | --- | --- |
+| ota1_gain | at least 60 dB | 69.21 dB | slow with fast passives, 105 C | met |
+| ota1_pm | at least 55 deg | 69.22 deg | fast passives cold, 105 C | met |
+| ota1_cm_pm | at least 55 deg | 46.03 deg | slow with fast passives, -40 C | missed, as at the locked corners |
+| ota2_gain | at least 60 dB | 70.89 dB | slow with fast passives, 105 C | met |
+| ota2_pm | at least 55 deg | 88.92 deg | fast passives cold, 105 C | met |
+| ota2_cm_pm | at least 55 deg | 56.91 deg | slow with fast passives, 27 C | met |
+| noise1 (estimate) | at most 40 uV | 29.81 uV | fast with slow passives, 105 C | met |
+| quantizer | at most 4 ns | 1.321 ns | slow with fast passives, -40 C | met |
+| quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
+| bias_startup | at most 2 us | no value | fast passives cold, -40 C | the run stopped with "timestep too small" at node vddb |
+| dac_break_before_make | at least 0 ps | 55.96 ps | sf, 105 C | met |
+| dac_edge_skew | within 10 ps | -8.24 ps | sf, 105 C | met, with 1.8 ps to spare |
+| fs_headroom | at least 0 % | 2.68 % | slow with fast passives | met |
+
+- The bias start-up run that stopped is a simulator stop in the supply-ramp bench, not a missed
+  start-up. It stays listed under `crossed_corners` until it is run to the end.
+- DAC1's skew at sf, 105 C is the closest crossed figure to its limit. The skewed corners move the
+  inverter against the transmission gate, which the locked corners do not.
+
 ## Loop and synthesis
 
 - **The FIR cancellation can't follow a leaky integrator.** With the OTAs' finite DC gain in the
