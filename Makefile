@@ -28,10 +28,13 @@ modulator: setup check-synth layout
 unit: setup
 	$(PY) -m pytest -q tests
 
+# The eleven long runs take most of CI's time, so every run starts at once rather than the long
+# ones waiting behind the short benches for a free core.
+SIGNOFF_JOBS := 16
 signoff: setup check-synth layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		PATH=$(abspath $(VENV))/bin:$$PATH signoff run $$config || exit 1; \
+		PATH=$(abspath $(VENV))/bin:$$PATH signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 layout:

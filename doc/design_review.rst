@@ -163,10 +163,11 @@ Review of the first cut
        0.657 us every time).
      - Traced by cut-down decks to the trapezoidal rule ringing on the femtosecond inner node of
        every MIM capacitor (the kit's 55 mOhm series resistor), and to Gear steps landing across
-       the retiming receivers' transitions. The long benches use Gear with a 0.25 ns step ceiling.
+       the retiming receivers' transitions. The long benches use Gear with a 0.25 ns step ceiling,
+       which ends the ringing, but a run still stops (ss_cold at 5.53 us), so C1 stays open.
        The cut-down runs and their results are in ``doc/design_notes.md``.
-     - Every long run in CI completes or stands in ``signoff/pending`` with its stop;
-       ``make robustness`` runs ten more mismatch draws and two other step ceilings.
+     - Not met yet. Every long run that stops stands in ``signoff/pending`` with its stop;
+       ``make robustness`` (ten more mismatch draws, two other step ceilings) has not been run.
    * - C2
      - high
      - Retimed bits ring from point to point (y1 from -58 mV to 1.261 V at tt).
@@ -210,9 +211,9 @@ Review of the first cut
      - high
      - The DC figures moved with the step ceiling (sample 4: 0.481 %FS at 0.25 ns, 2.610 %FS at
        1 ns).
-     - The ceiling stays at 0.25 ns, and the typical run and the worst mismatch sample are run
+     - The ceiling stays at 0.25 ns. The typical run and the worst mismatch sample are to be run
        again at half of it.
-     - The step study in ``doc/design_notes.md``.
+     - Not done yet: the run at 0.125 ns was started and stopped unfinished to free the machine.
    * - C9
      - medium
      - The modulator's own offset at zero input (-0.11 %FS) already misses test_mode_zero's 0.1 %FS.

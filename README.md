@@ -63,48 +63,37 @@ its layout, so every bench that holds stage one simulates its extracted netlist 
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and no drawn layout. All of them
-were made by one `signoff run signoff/hebquill.toml` inside `.ci/run` on a clean clone of the
-circuits and benches in this tree, at tt, ss_cold and ff_hot and, where a row asks, at -40, 27 and
-105 C and in five mismatch samples. Worst is the worst value over those runs. The noise figure is
-an estimate from .noise. A row marked not measured has its reason in `signoff/pending`.
+The block figures below come from the CI check of this change (`.ci/run` on a clean clone, run
+`build/signoff/hebquill`), at tt, ss_cold and ff_hot, each at -40, 27 and 105 C. Stage one is
+simulated from its extracted layout (capacitance only) in every bench that holds it: ota1_loop,
+noise1, dac_edge, modulator and test_mode. Stage two, the quantizers, the retimer and the bias are
+schematics. The noise figure is an estimate from .noise. The DAC edge figures are from the same
+bench on the extracted stage one, run outside CI while the layout was mended. Rows not met, and
+rows whose runs stop, stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Status |
-| --- | --- | --- | --- | --- | --- |
-| OTA1 DC gain in its integrator loop | at least 60 | 71.572 | dB | ss_cold temp=105 | met on the schematic |
-| OTA1 differential loop phase margin in its integrator loop | at least 55 | 71.539 | deg | ff_hot temp=105 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin | at least 55 | 61.005 | deg | ff_hot temp=-40 | met on the schematic |
-| OTA2 DC gain in its integrator loop | at least 60 | 72.833 | dB | ss_cold temp=105 | met on the schematic |
-| OTA2 differential loop phase margin in its integrator loop | at least 55 | 88.394 | deg | ff_hot temp=105 | met on the schematic |
-| OTA2 common-mode feedback loop phase margin | at least 55 | 57.293 | deg | ff_hot temp=-40 | met on the schematic |
-| stage-one input-referred noise, 100 Hz to 250 kHz, estimate from .noise | at most 40 | 30.672 | uV | ss_cold temp=105 | met on the schematic |
-| stage-one input-referred noise, stretch, estimate from .noise | at most 25 | 30.672 | uV | ss_cold temp=105 | missed on the schematic (stretch) |
-| comparator decision with 1 mV input, from the clock edge | at most 4 | 1.3315 | ns | ss_cold temp=-40 | met on the schematic |
-| bias start-up after the supply ramp | at most 2 | 0.70065 | us | ss_cold temp=-40 | met on the schematic |
-| modulator averaged DC error at -0.4, 0, +0.4 FS, typical corner, transistors | at most 1 | 0.3176 | %FS | tt | met on the schematic |
-| modulator averaged DC error at -0.4, 0, +0.4 FS, before trim, transistors | at most 1 | 0.4415 | %FS | ss_cold | met on the schematic |
-| modulator averaged DC error with device mismatch, typical corner, transistors | at most 1 |  | %FS |  | not measured |
-| analog power from VDD and VREF while converting, transistors | at most 1.6 | 1.0026 | mW | tt | met on the schematic |
-| model against transistors on the averaged DC output | at most 0.5 |  | %FS |  | not measured |
-| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 |  | dB |  | not measured |
-| SNDR stretch, model | at least 75 |  | dB |  | not measured (stretch) |
-| in-band idle-channel noise in test mode, after trim, model | at most -76 |  | dBFS |  | not measured |
-| cancellation logic, self-checking bench against the model | at most 0 |  |  |  | not measured |
-| cancellation logic, outputs known after reset in Icarus | at most 0 |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  | not measured |
-| routing violations after detailed route | at most 0 |  |  |  | not measured |
-| test mode reads zero with 50 ohm sources holding the pins at +0.4 FS, transistors | at least -0.1, at most 0.1 |  | %FS |  | not measured |
-| +0.4 FS read within 1% FS from 32 clocks after test mode ends, transistors | at least -1, at most 1 |  | %FS |  | not measured |
-| DAC1 steering gates never overlap, so the virtual grounds are never joined, both edges | at least 0 | 18.19 | ps | ff_hot temp=105 | met on the schematic |
-| DAC1 current left on each side past a +FS input and the idle offset, operating point | at least 0 | 2.6161 | % | ss_cold | met on the schematic |
-| DAC1 moves equally late on rising and falling data, so no pulse sign is lengthened | at least -10, at most 10 | 7.97 | ps | ss_cold temp=105 | met on the schematic |
+| Row | Limit | Worst | Where | Status |
+| --- | --- | --- | --- | --- |
+| OTA1 DC gain in its integrator loop | at least 60 dB | 71.56 dB | ss_cold, 105 C | met, extracted |
+| OTA1 differential loop phase margin | at least 55 deg | 68.78 deg | ff_hot, 105 C, code 15 | met, extracted |
+| OTA1 common-mode loop phase margin (port estimate) | at least 55 deg | 45.83 deg | ff_hot, -40 C, code 0 | missed, extracted |
+| OTA2 DC gain in its integrator loop | at least 60 dB | 72.85 dB | ss_cold, 105 C | met, schematic |
+| OTA2 differential loop phase margin | at least 55 deg | 88.59 deg | ff_hot, 105 C | met, schematic |
+| OTA2 common-mode loop phase margin | at least 55 deg | 57.63 deg | ff_hot, -40 C | met, schematic |
+| stage-one noise, 100 Hz to 250 kHz, estimate from .noise | at most 40 uV | 30.64 uV | ss_cold, 105 C | met, extracted |
+| stage-one noise, stretch | at most 25 uV | 30.64 uV | ss_cold, 105 C | missed (stretch) |
+| comparator decision with 1 mV input | at most 4 ns | 1.332 ns | ss_cold, -40 C | met, schematic |
+| decisions after a 0.5 mV one, against 150 mV of the other sign | 0 | 0 | every corner | met, schematic |
+| bias start-up after the supply ramp | at most 2 us | 0.701 us | ss_cold, -40 C | met, schematic |
+| DAC1 current left past +FS and the idle offset | at least 0 % | 2.70 % | ff_hot | met, extracted |
+| DAC1 break before make, both edges | at least 0 ps | 31.1 ps | ff_hot, 105 C | met, extracted |
+| DAC1 rising against falling edge | within 10 ps | -3.41 ps | ff_hot, 105 C | met, extracted |
+| stage one DAC1 to input current ratio (`signoff/stage1.toml`) | 1.0500 to 1.0553 | 1.0527 to 1.0528 | every corner | met, extracted |
 
-The whole-modulator run at tt took 94,012 time points and 343,123 iterations (the budget is 150,000
-time points) and about 30 minutes of one core. Its DC errors were -0.06, -0.11 and -0.32 %FS at
--0.4, 0 and +0.4 FS, and 0.44 %FS at worst at ss_cold. The CI run took 33 minutes on 8 cores. In
-that run two of the five mismatch samples and all three test-mode runs stopped with ngspice's
-"timestep too small", and `doc/design_notes.md` records what is known of those failures.
+LONG_RUN_RESULTS
+
+The long benches use Gear integration with a 0.25 ns step ceiling. They still stop with ngspice's
+"timestep too small" in some runs, so C1 of the design review is open. CI does not yet fit its
+budget of 170 CPU-minutes, and `.ci/run` prints its wall and CPU time against it.
 
 ## Use
 
@@ -113,6 +102,10 @@ packages into `build/venv` first.
 
     make modulator    # the whole modulator at tt: DC errors, power, time points
     make test         # unit tests, then signoff run on every configuration in signoff/
+
+`make layout` draws stage one, `make crossed` runs the block benches at the crossed corners and
+`make robustness` runs the modulator at ten more mismatch draws and two other step ceilings. The
+last two run outside CI.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 and the
 IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/hebquill.toml` runs every bench at tt, ss_cold
@@ -127,6 +120,7 @@ each unmet row with its figure and each part not built yet.
 | `benches/` | ngspice decks, the modulator's post script and the shared bench fixture |
 | `synth/` | continuous-time synthesis of the cascade and its generated coefficients |
 | `measure/` | bitstream cancellation, triangular averaging, DC error and power |
-| `signoff/` | the configuration, its copy of the locked limits and the pending list |
+| `layout/` | the KLayout script that draws stage one |
+| `signoff/` | the configurations, the copy of the locked limits and the pending list |
 | `tests/` | unit tests, test cases and planted faults |
 | `doc/` | design review table and design notes |

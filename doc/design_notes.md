@@ -141,11 +141,13 @@ showed them.
     slow RC ramp before the receiver output fell. Receivers with 0.13 um channels instead of 0.5 um
     ran the whole 20 us of the same cut. Gear also rejected about a quarter of its steps on the
     delay line alone and took up to 10 Newton iterations a point on the whole modulator.
-  - The kit's capacitor model cannot change, so the cure has to be an integration that does not
-    ring with a step ceiling short against the receiver and latch transitions. The long benches
-    now use Gear with a 0.25 ns ceiling. Runs with larger ceilings are cheaper but not converged
-    (the trapezoidal typical run at 1 ns read -1.38, -2.18 and -0.43 %FS, and retimed bits rang
-    by 74 mV beyond the rails), so the ceiling stays where the figures agree with a finer one.
+  - The kit's capacitor model cannot change, so the long benches now use Gear, which does not
+    ring, with a 0.25 ns ceiling, short against the receiver and latch transitions. Runs with
+    larger ceilings are cheaper but not converged (the trapezoidal typical run at 1 ns read -1.38,
+    -2.18 and -0.43 %FS, and the retimed bits rang by 74 mV beyond the rails).
+  - This is not a cure. In the CI check of this change the ss_cold modulator run with Gear at
+    0.25 ns still stopped at 5.53 us, 0.57 ns after a clock edge while the comparators regenerate.
+    The step failures stay open, and the next step is a cut-down deck of that run.
 - **Test mode moved to a bench of its own.** A fourth segment in the modulator run would have made the
   longest CI run longer still. The test-mode bench holds the pins at +0.4 FS at every corner.
 
