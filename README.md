@@ -89,7 +89,11 @@ rows whose runs stop, stand in `signoff/pending` with their reasons.
 | DAC1 rising against falling edge | within 10 ps | -3.41 ps | ff_hot, 105 C | met, extracted |
 | stage one DAC1 to input current ratio (`signoff/stage1.toml`) | 1.0500 to 1.0553 | 1.0527 to 1.0528 | every corner | met, extracted |
 
-LONG_RUN_RESULTS
+The whole-modulator and test-mode runs are listed row by row in `signoff/pending` until they all
+complete. In the CI check of this change the ss_cold modulator run stopped with "timestep too
+small" at 5.53 us, 0.57 ns after a clock edge, the three test-mode runs did not finish within the
+bench's 70 minutes, and the other modulator runs had not finished when these notes were written. The first cut's figures (trapezoidal rule, schematic, no drawn layout) were
+-0.06, -0.11 and -0.32 %FS at tt and 1.00 mW.
 
 The long benches use Gear integration with a 0.25 ns step ceiling. They still stop with ngspice's
 "timestep too small" in some runs, so C1 of the design review is open. CI does not yet fit its
