@@ -214,7 +214,24 @@ one extracted.
 | fs_headroom | at least 0 % | 2.68 % | slow with fast passives | met |
 
 - The bias start-up run that stopped is a simulator stop in the supply-ramp bench, not a missed
-  start-up. It stays listed under `crossed_corners` until it is run to the end.
+  start-up. The bench's 1 ms transient still holds the 10 ns, 1 us and dip instances, and the 1 us
+  instance starts up at 0.48 us inside that transient's 0.5 us steps, where ngspice stopped at
+  node vddb. With those three supplies held at zero for the 1 ms transient (a trial copy of the
+  bench) the run finished at 0.62 us, with the other corners' figures unchanged. The bench is not
+  changed yet, and the case stays listed under `crossed_corners`.
+- OTA1's CMFB sense network has unity gain through its resistors but only 2Cs/(2Cs + Cp) through
+  its capacitors, and the drawn cms and cmg nets add about 100 fF to Cp (78 fF on cmg, 35 fF of it
+  against vbc2 and 20 fF against z2), which puts a lag near the 11 MHz crossover. On the extracted
+  netlist edited in place, 24 um sense capacitors alone gave 54.3 deg, and with the cmg route also
+  kept off vbc2 and z2 they gave 57.9 deg at slow transistors with fast passives and -40 C and
+  56.9 deg at ff_hot and -40 C (differential margin 72.0 to 69.1 deg). Neither change is made yet.
+- Comparator decisions depend on the step. The quantizer bench's decisions are right at every
+  locked and crossed corner with its 50 ps ceiling, but with ceilings of 100 ps to 1 ns the same
+  deck decides up to all 20 of its 0.5 and 1 mV decisions wrong (inputs up to 10 mV at 1 ns). The
+  latch regenerates with a time constant of about 45 ps at tt, 25 to 30 ps at ff_hot and 150 ps at
+  ss_cold, and a step longer than about twice that flips the sign of the growing difference at
+  every point. Gear at 0.25 ns still gave 9 wrong decisions at tt, and trtol=1 gave none, so the
+  long benches' step control is the likely cause of C3.
 - DAC1's skew at sf, 105 C is the closest crossed figure to its limit. The skewed corners move the
   inverter against the transmission gate, which the locked corners do not.
 
