@@ -51,7 +51,7 @@ crossed: setup layout
 
 # Ten more mismatch draws and the typical run at two other step ceilings, outside CI
 ROBUST_SEEDS := 17
-ROBUST_CEILINGS := 0.25n 1n
+ROBUST_CEILINGS := 0.125n 0.5n
 robustness: setup check-synth layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt \
 		--samples 10 --seed $(ROBUST_SEEDS) --out build/robustness/seeds || true
