@@ -37,8 +37,11 @@ signoff: setup check-synth layout
 		PATH=$(abspath $(VENV))/bin:$$PATH signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
+# Stage one drawn, extracted by signoff's Magic run, then with its fingers joined for simulation
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage1.py
+	signoff extract signoff/hebquill.toml stage1
+	python3 layout/merge_fingers.py build/extracted/stage1.spice build/extracted/stage1_merged.spice
 
 # Crossed corners, run once and outside CI
 .PHONY: crossed

@@ -94,6 +94,11 @@ set settle_a = $&settle_a
 set settle_b = $&settle_b
 set settle_d = $&settle_d
 
+* The other ramps are held at zero through the 1 ms run, because a start-up inside one of its
+* 0.5 us steps stopped ngspice at fast passives and -40 C.
+alter @vsa[pwl] = [ 0 0 1 0 ]
+alter @vsb[pwl] = [ 0 0 1 0 ]
+alter @vsd[pwl] = [ 0 0 1 0 ]
 save vddc i(vm1c) i(vm2c)
 tran 0.1u 1.1m 0 0.5u
 let low = v(vddc) lt 0.9*vfinal

@@ -183,6 +183,16 @@ showed them.
   the schematic (ota1_loop in the CI run of this change). The method reads 2.5 to 4 degrees low, so
   about 8 to 11 degrees come from the drawn wiring on the CMFB sense and gate nets. The row
   ota1_cm_pm stands in the pending list until the CMFB loop is compensated for the drawn loads.
+- **The extraction listed every finger as a transistor.** Magic's netlist of stage one held 299
+  MOS devices against about 80 in the schematic, because each finger of a multi-finger device came
+  out as a device of its own on the same four nets. In the long runs the transistor model takes
+  most of the time, so `layout/merge_fingers.py` joins the fingers of each device again (widths
+  summed, ng set, diffusion areas and perimeters summed at the net they sit on) and the models
+  configuration simulates that netlist, with every wire capacitance kept. On a 3.5 us cut of the tt
+  modulator run with the trapezoidal rule the time points stayed within 0.3% (18,063 against
+  18,017) and the CPU time fell from 679 s to 486 s, with x1 and x2 common modes within 10 uV.
+  One mismatch draw per device also matches the schematic, where every finger of the extraction
+  drew its own.
 - **The DAC edge bench is slow on the extracted stage one.** Its operating point needs gmin
   stepping, and a run took from about 7 to 27 minutes of wall time on the loaded machine, against
   about a minute on the schematic. It holds the rows, but it is no longer a short bench for the
@@ -208,17 +218,17 @@ one extracted.
 | noise1 (estimate) | at most 40 uV | 29.81 uV | fast with slow passives, 105 C | met |
 | quantizer | at most 4 ns | 1.321 ns | slow with fast passives, -40 C | met |
 | quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
-| bias_startup | at most 2 us | no value | fast passives cold, -40 C | the run stopped with "timestep too small" at node vddb |
+| bias_startup | at most 2 us | 0.621 us | fast passives cold, -40 C | met after the bench fix below (the first run stopped with "timestep too small" at node vddb) |
 | dac_break_before_make | at least 0 ps | 55.96 ps | sf, 105 C | met |
 | dac_edge_skew | within 10 ps | -8.24 ps | sf, 105 C | met, with 1.8 ps to spare |
 | fs_headroom | at least 0 % | 2.68 % | slow with fast passives | met |
 
 - The bias start-up run that stopped is a simulator stop in the supply-ramp bench, not a missed
-  start-up. The bench's 1 ms transient still holds the 10 ns, 1 us and dip instances, and the 1 us
+  start-up. The bench's 1 ms transient still held the 10 ns, 1 us and dip instances, and the 1 us
   instance starts up at 0.48 us inside that transient's 0.5 us steps, where ngspice stopped at
-  node vddb. With those three supplies held at zero for the 1 ms transient (a trial copy of the
-  bench) the run finished at 0.62 us, with the other corners' figures unchanged. The bench is not
-  changed yet, and the case stays listed under `crossed_corners`.
+  node vddb. The bench now holds those three supplies at zero for the 1 ms transient. At fast
+  passives and -40 C it then gives 0.621 us, and at ss_cold 0.701 us as before (`signoff sim ...
+  bias_startup` on the crossed and the locked configuration).
 - OTA1's CMFB sense network has unity gain through its resistors but only 2Cs/(2Cs + Cp) through
   its capacitors, and the drawn cms and cmg nets add about 100 fF to Cp (78 fF on cmg, 35 fF of it
   against vbc2 and 20 fF against z2), which puts a lag near the 11 MHz crossover. On the extracted
