@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: setup synth check-synth modulator test unit signoff pending clean layout robustness
+.PHONY: setup synth check-synth check-taps modulator test unit signoff pending clean layout robustness logic flow
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,6 +21,16 @@ synth: $(VENV)/ready
 check-synth: $(VENV)/ready
 	$(PY) synth/synthesize.py --check
 
+check-taps: $(VENV)/ready
+	$(PY) rtl/generate_taps.py --check
+
+# The cancellation logic in Icarus against the measurement code, and through the stock OpenROAD flow
+logic: $(VENV)/ready
+	$(PY) benches/logic/run.py --model model/nominal.json --seeded --out build/logic
+
+flow:
+	FLOW_WORK=$(abspath build/flow) flow/run.sh
+
 # The main job: the whole modulator at the typical corner
 modulator: setup check-synth layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt --samples 0
@@ -31,7 +41,7 @@ unit: setup
 # The eleven long runs take most of CI's time, so every run starts at once rather than the long
 # ones waiting behind the short benches for a free core.
 SIGNOFF_JOBS := 16
-signoff: setup check-synth layout
+signoff: setup check-synth check-taps layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		PATH=$(abspath $(VENV))/bin:$$PATH signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \

@@ -256,3 +256,41 @@ one extracted.
 - **The test switch had no pin for the series NMOS gate.** The plan's port list (test vref vcm gp gn
   vdd vss) leaves the mode control of the real input resistors unnamed. The cell has a `run` output
   that drives the series NMOS of stage one.
+
+## Cancellation logic
+
+- **A 14-bit output word was too narrow.** Arbitrary bitstreams drive H1 y1 + H2 y2 to 8.3 FS, which
+  needs 5 integer bits, and rounding must stay well below the -80 dBFS idle floor, which needs about
+  13 fraction bits. dout is therefore 18 bits (the plan's ports table gave 14).
+- **Tap resolution.** We round the output to 2^-13 FS and quantise the taps to 2^-17 FS. On a
+  -6 dBFS model stream at the design values the rounding adds -101 dBFS in band and the taps
+  -124 dBFS, and the SNDR moved from 74.28 to 74.37 dB (model, `benches/logic` trial). With 2^-16
+  taps the leak of stage one's error rose to -100 dBFS, so we kept one more bit.
+- **Routing time.** Area mapping and one combined operand per tap brought the block from 1324 to
+  829 cells, which took detailed routing from about 12 minutes to about 5 on one core. The flow
+  gave 19.0 ns of setup slack (slow corner, reset recovery), 0.28 ns of hold slack (fast corner,
+  inside the history registers) and no routing violation (`flow/run.sh` trial run, 8 minutes).
+- **Clock-to-Q of the retimer is assumed.** The input delay is 10 ns plus 1 ns for the retiming
+  latch, which is not measured on the transistors yet.
+
+## Model
+
+- **Icarus stopped with a segmentation fault** when an automatic task wrote its output argument
+  straight into an element of a real array. The model reads each value into a scalar and copies it.
+- **Index loops ran about 20 times slower than rows written out.** A 4 by 4 product over 65,536
+  clocks took 4.3 s in loops and 0.18 s written out, so each state row is a macro, and a
+  65,536-clock case takes 3 to 6 s.
+- **At the design values** (model, `model/bench.py model/nominal.json`) the model gives 74.34 dB at
+  -6 dBFS and -80.41 dBFS idle noise in test mode, 73.72 dB with both OTAs at 60 dB, and 76.4 to
+  79.3 dB from -4 to 0 dBFS with x2 within 1.47 DAC2 steps. Without noise or jitter it gives 78.8 dB
+  at 200 dB of gain and 78.3 dB at 70 dB, near the plan's 77.7 dB, which confirms the signs, alpha
+  and the cancellation alignment. A stage-one gain that falls 1% at 0.25 V takes 74.34 dB to
+  71.08 dB, so circuit distortion moves sndr_db.
+- **The F5 worst case misses.** With 40 uV of noise, alpha at 0.32 and 60 dB of gain the model gives
+  69.85 dB (71.59 dB at 70 dB). The cancellation filters are fixed for alpha = 0.25.
+- **The burst figure is for integrators that never clip.** The parameter file has no OTA output
+  swing, so x1 reaches 1.29 V and x2 17.3 V per side during a 1.2 FS burst in the model, and its
+  130 clocks of recovery are not a circuit figure.
+- **Trim range at fast passives is at risk.** Scaling the design values for fast passives at -40 C
+  (R and C at 0.9, 170 ppm/K) the search chose code 15 for both stages, outside the 1 to 14 that F7
+  asks for. This is a what-if on design values, not a corner run.
