@@ -51,5 +51,10 @@ setplot op1
 echo "vg_diff_mv = $&vg_diff_mv"
 echo "out_diff_v = $&out_diff_v"
 echo "fs_margin_pct = $&fs_margin"
+
+* NOISE DENSITY FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata noise1_density.txt noise1.inoise_spectrum noise1.onoise_spectrum
 .endc
 .end

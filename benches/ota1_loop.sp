@@ -202,5 +202,11 @@ echo "cm_pm_deg = $&pm_cmf"
 echo "ugf_mhz = $&ugf_mhz_f"
 echo "vg_diff_mv = $&vg_diff_mv_f"
 echo "out_diff_v = $&out_diff_v_f"
+
+* LOOP CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_dm.txt ac3.tdb0 ac3.tph0 ac3.tdbf ac3.tphf
+wrdata ota1_loop_cm.txt ac4.tdb0 ac4.tph0 ac4.tdbf ac4.tphf
 .endc
 .end
