@@ -245,6 +245,35 @@ one extracted.
 - DAC1's skew at sf, 105 C is the closest crossed figure to its limit. The skewed corners move the
   inverter against the transmission gate, which the locked corners do not.
 
+## Long runs on the finger-merged stage one
+
+The tt and ss_cold modulator runs (`signoff sim ... modulator`, Gear at 0.25 ns, stage one from the
+finger-merged extraction, the other blocks schematic) both completed. Neither stopped.
+
+| Figure | tt | ss_cold |
+| --- | --- | --- |
+| DC error at -0.4, 0, +0.4 FS | -0.008, -0.149, -0.327 %FS | -0.013, -0.214, -0.454 %FS |
+| power | 1.004 mW | 0.581 mW |
+| Q1 decisions against x1 | 0 | 0 |
+| flash decisions against x2 | 0 | 84 |
+| retimed bits beyond the rails | 16.9 mV | 24.7 mV |
+| time points, iterations | 119,600, 432,200 | 116,320, 422,560 |
+
+- **The flash thresholds shrink at ss_cold.** Read from the decisions, the four comparators trip at
+  about -118, -37, +37 and +124 mV of x2, which is 0.70 to 0.73 of the ladder's -169, -56, +56 and
+  +169 mV. The ladder sits at vdd/2 (0.54 V) and x2 at 0.59 V, so at 1.08 V and -40 C the reference
+  pair of each StrongARM has less overdrive and less gm than the signal pair, and the reference
+  counts for less. The cascade still converts (the DC errors above), but the decisions that the
+  row counts are wrong by its own rule, so flash_decisions stays listed until the reference pair
+  sees the signal's common mode.
+- **The retimed bits overshoot at the retiming edge.** Every bit goes up to 24.7 mV above vdd and
+  21.7 mV below ground at ss_cold (13.8 and 9.8 mV at tt), at 0.30 of the clock period, which is the
+  retiming clock's rising edge. The Gear runs show no ringing from point to point, so this is the
+  output inverters' gate-to-drain kick as their inputs switch, not the integration. The row's
+  20 mV was chosen to catch the trapezoidal rule's ringing, and it stays as it is.
+- **Each long run costs about 430,000 Newton iterations**, almost three times the 150,000 of the
+  plan, and about 45 CPU-minutes on this machine while shared.
+
 ## Loop and synthesis
 
 - **The FIR cancellation can't follow a leaky integrator.** With the OTAs' finite DC gain in the
