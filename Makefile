@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out signoff/dev_%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: setup synth check-synth check-taps modulator test unit signoff pending clean layout robustness logic flow
+.PHONY: setup synth check-synth check-taps modulator test unit signoff pending clean layout robustness logic flow datasheet
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -73,6 +73,10 @@ robustness: setup check-synth layout
 			--samples 0 --at tmax=$$ceiling --out build/robustness/tmax_$$ceiling || true; \
 	done
 	! grep -l -i "timestep too small" -r build/robustness --include=run.log
+
+# The datasheet, its plots and the README's results from the last sign-off run, outside CI
+datasheet: $(VENV)/ready
+	$(PY) doc/make_datasheet.py build/signoff/hebquill --readme README.md
 
 pending:
 	@echo "== signoff/pending"

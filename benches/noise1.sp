@@ -43,7 +43,9 @@ let out_diff_v = v(x1p)-v(x1n)
 * input current. The ports show only the difference, so both sides share this figure.
 let fs_margin = 100*(v(pinp)-v(pinn)-vref)/vref
 
-noise v(x1p,x1n) vinp dec 20 100 250k 1
+* A decade sweep ends at its last point below 250 kHz (224 kHz at 20 points a decade), so the
+* sweep is linear and ends at the band edge.
+noise v(x1p,x1n) vinp lin 2500 100 250k 1
 setplot noise2
 let vn_uv = inoise_total*1e6
 echo "vn_uv = $&vn_uv"
