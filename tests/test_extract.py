@@ -1,0 +1,244 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.blocks import extract  # noqa: E402
+
+PERIOD = 1 / 32e6
+HALF = 0.6
+
+
+def square_clock(t, first, period=PERIOD, rise=50e-12):
+    """Clock starting low, rising at first + k period with linear edges, 50% duty."""
+    phase = np.mod(t - first, period)
+    started = t >= first
+    level = np.clip(phase / rise, 0, 1) - np.clip((phase - period / 2) / rise, 0, 1)
+    return np.where(started, 2 * HALF * level, 0.0)
+
+
+# CROSSINGS AND INTEGRALS
+def test_crossings_find_both_directions_at_known_times():
+    t = np.linspace(0, 1e-6, 10001)
+    v = np.sin(2 * np.pi * 3e6 * t)
+    rising = extract.crossings(t, v, 0.5, rising=True)
+    falling = extract.crossings(t, v, 0.5, rising=False)
+    assert rising[0] == pytest.approx(np.arcsin(0.5) / (2 * np.pi * 3e6), abs=1e-12)
+    assert falling[0] == pytest.approx((np.pi - np.arcsin(0.5)) / (2 * np.pi * 3e6), abs=1e-12)
+    assert len(rising) == len(falling) == 3
+
+
+def test_integral_of_a_ramp_between_sample_points():
+    t = np.linspace(0, 1, 11)
+    assert extract.integral(t, 2 * t, 0.05, 0.95) == pytest.approx(0.95**2 - 0.05**2)
+    assert extract.mean_over(t, np.full_like(t, 3.0), 0.2, 0.7) == pytest.approx(3.0)
+
+
+# FLASH THRESHOLDS
+def flash_ramp(thresholds, step=0.01, clocks=64, start=-0.3):
+    t = np.arange(0, (clocks + 1.5) * PERIOD, PERIOD / 200)
+    clock = square_clock(t, PERIOD)
+    x2 = start + step * (t - PERIOD) / PERIOD
+    edges = extract.crossings(t, clock, HALF, rising=True)
+    decisions = np.zeros((len(t), len(thresholds)))
+    for column, threshold in enumerate(thresholds):
+        for edge in edges:
+            sampled = np.interp(edge, t, x2)
+            later = (t >= edge + 2e-9) & (t < edge + PERIOD + 2e-9)
+            decisions[later, column] = 2 * HALF * (sampled > threshold)
+    return t, x2, clock, decisions
+
+
+@pytest.mark.parametrize("order", [[0.2, 0.06, -0.07, -0.19], [-0.19, -0.07, 0.06, 0.2]])
+def test_flash_thresholds_within_half_a_step_and_ascending(order):
+    t, x2, clock, decisions = flash_ramp(order)
+    found = extract.flash_thresholds(t, x2, clock, decisions, HALF)
+    assert found == sorted(found)
+    assert np.allclose(found, sorted(order), atol=0.0051)
+
+
+def test_flash_comparator_that_never_flips_fails():
+    t, x2, clock, decisions = flash_ramp([0.2, 0.06, -0.07, 0.5])
+    with pytest.raises(extract.ExtractionError):
+        extract.flash_thresholds(t, x2, clock, decisions, HALF)
+
+
+# INTEGRATOR GAIN
+def ramps(gain, slope=8e6, first=80e-9, full=160e-9):
+    """x1 down from zero while data is high, up while low, down again, each at slope times gain(x1)."""
+    dt = 0.1e-9
+    t = np.arange(0, 2e-9 + first + 2 * full, dt)
+    t1, t2 = 2e-9 + first, 2e-9 + first + full
+    data = np.where((t >= t1) & (t < t2), 0.0, 2 * HALF)
+    x1 = np.zeros_like(t)
+    for k in range(1, len(t)):
+        direction = -1.0 if data[k] > HALF else 1.0
+        x1[k] = x1[k - 1] + direction * slope * gain(x1[k - 1]) * dt
+    return t, x1, data
+
+
+def test_integrator_gain_of_a_linear_stage_is_one():
+    t, x1, data = ramps(lambda x: 1.0)
+    assert np.allclose(extract.integrator_gain(t, x1, data, HALF), 1.0, atol=1e-3)
+
+
+def test_integrator_gain_follows_a_known_compression():
+    t, x1, data = ramps(lambda x: 1.0 - 0.4 * x * x)
+    gain = np.array(extract.integrator_gain(t, x1, data, HALF))
+    expected = 1.0 - 0.4 * np.array(extract.X1_POINTS_V) ** 2
+    assert np.allclose(gain, expected, atol=3e-3)
+    assert gain[0] == pytest.approx(0.9, abs=3e-3)
+
+
+def test_integrator_ramp_short_of_the_range_fails():
+    t, x1, data = ramps(lambda x: 1.0, first=40e-9, full=80e-9)
+    with pytest.raises(extract.ExtractionError):
+        extract.integrator_gain(t, x1, data, HALF)
+
+
+# DAC EDGES AND EDGE CHARGE
+def loop_waveforms(bits, delay_rise=7.7e-9, delay_fall=7.8e-9, dead=50e-12, extra=0.0, kick=0.0,
+                   step=38e-6):
+    """Sampling clock, retimed bit, steering gates and the half-circuit DAC current.
+
+    Each transition adds extra coulombs in the direction of the new bit, as a 1 ns rectangle just
+    after the edge, and every clock adds kick coulombs 2 ns after its sampling edge.
+    """
+    dt = 2e-12
+    first = PERIOD
+    t = np.arange(0, first + (len(bits) + 1.5) * PERIOD, dt)
+    clock = square_clock(t, first)
+    bit_wave = np.zeros_like(t)
+    gate0 = np.full_like(t, 2 * HALF)
+    gate1 = np.zeros_like(t)
+    current = np.full_like(t, -step / 2)
+    previous = -1
+    for k, b in enumerate(bits):
+        edge = first + k * PERIOD
+        after = t >= edge + 1e-9
+        bit_wave[after] = 2 * HALF * (b > 0)
+        current[(t >= edge + 1e-9) & (t < edge + 2e-9)] += kick / 1e-9
+        if b != previous:
+            middle = edge + (delay_rise if b > 0 else delay_fall)
+            falling, rising = (gate0, gate1) if b > 0 else (gate1, gate0)
+            falling[t >= middle - dead / 2] = 0.0
+            rising[t >= middle + dead / 2] = 2 * HALF
+            current[t >= middle] = b * step / 2
+            pulse = (t >= middle) & (t < middle + 1e-9)
+            current[pulse] += b * extra / 1e-9
+        previous = b
+    return t, clock, bit_wave, gate0, gate1, current
+
+
+PATTERN = [-1, 1, -1, -1, 1, 1, -1, 1, -1, -1, 1, 1, -1, 1, 1, -1, -1, 1, -1, 1]
+
+
+def test_dac_edges_find_the_middle_of_each_dead_time():
+    t, clock, bit, gate0, gate1, _ = loop_waveforms(PATTERN)
+    edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
+    assert list(bits[: len(PATTERN)]) == PATTERN[: len(bits)]
+    delays = (middles - edges)[1:]
+    rising = [d for d, b, p in zip(delays, bits[1:], bits[:-1]) if b != p and b > 0]
+    falling = [d for d, b, p in zip(delays, bits[1:], bits[:-1]) if b != p and b < 0]
+    # the sampling edge is read halfway up its 50 ps rise
+    assert np.allclose(rising, 7.7e-9 - 25e-12, atol=5e-12)
+    assert np.allclose(falling, 7.8e-9 - 25e-12, atol=5e-12)
+
+
+def test_alpha_weighs_both_directions_alike():
+    edges = np.arange(5) * PERIOD
+    bits = np.array([-1, 1, -1, 1, 1])
+    middles = edges + np.array([np.nan, 0.2, 0.3, 0.2, np.nan]) * PERIOD
+    assert extract.edge_alpha(edges, bits, middles, PERIOD) == pytest.approx(0.25)
+    with pytest.raises(extract.ExtractionError):
+        extract.edge_alpha(edges, np.ones(5), middles, PERIOD)
+
+
+def test_steering_gates_moving_without_a_new_bit_fail():
+    t, clock, bit, gate0, gate1, _ = loop_waveforms(PATTERN)
+    gate1 = np.where((t > PERIOD * 3.3) & (t < PERIOD * 3.4), 2 * HALF, gate1)
+    with pytest.raises(extract.ExtractionError):
+        extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
+
+
+def measured_table(extra, kick, delay_rise=7.7e-9, delay_fall=7.8e-9):
+    t, clock, bit, gate0, gate1, current = loop_waveforms(PATTERN, delay_rise, delay_fall, extra=extra,
+                                                          kick=kick)
+    edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
+    alpha = extract.edge_alpha(edges, bits, middles, PERIOD)
+    return extract.edge_charges(t, current, edges, bits, alpha, PERIOD, [(2, 9), (10, 17)])
+
+
+def test_edge_charge_recovers_extra_charge_and_drops_clock_kicks():
+    table = measured_table(extra=2e-15, kick=5e-15, delay_rise=7.75e-9, delay_fall=7.75e-9)
+    for (rise, rises), (fall, falls) in table:
+        assert rise == pytest.approx(2e-15, abs=5e-17)
+        assert fall == pytest.approx(-2e-15, abs=5e-17)
+        assert rises > 0 and falls > 0
+
+
+def test_edge_skew_shows_as_charge_common_to_both_directions():
+    # A fall 100 ps later than a rise holds the +1 current 50 ps longer than the ideal at the mean
+    table = measured_table(extra=0.0, kick=0.0, delay_rise=7.7e-9, delay_fall=7.8e-9)
+    common, reversing = extract.split_directions(table)
+    assert np.allclose(common, 38e-6 * 50e-12, atol=5e-17)
+    assert np.allclose(reversing, 0.0, atol=5e-17)
+
+
+def test_split_directions_separates_a_sign_change():
+    table = [[(-3e-15, 2), (5e-15, 2)]]
+    common, reversing = extract.split_directions(table)
+    assert common == [pytest.approx(1e-15)]
+    assert reversing == [pytest.approx(4e-15)]
+
+
+def test_segment_without_a_quiet_clock_fails():
+    t, clock, bit, gate0, gate1, current = loop_waveforms([-1, 1] * 10)
+    edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
+    with pytest.raises(extract.ExtractionError):
+        extract.edge_charges(t, current, edges, bits, 0.25, PERIOD, [(2, 9)])
+
+
+# DECKS, LOGS AND TABLES
+def test_substitute_refuses_an_unknown_name():
+    assert extract.substitute(".include $ROOT/a.sp", {"ROOT": "/p"}) == ".include /p/a.sp"
+    with pytest.raises(extract.ExtractionError):
+        extract.substitute(".include $SIGNOFF_HEADER", {})
+
+
+def test_figures_are_read_from_echo_lines_only():
+    log = "crossing            =  4.27e+07\nota1_ugf_hz = 4.27125E+07\nalpha = nan\nnoise = 1 2\n"
+    figures = extract.read_figures(log)
+    assert figures["ota1_ugf_hz"] == pytest.approx(4.27125e7)
+    assert "crossing" not in figures and "noise" not in figures
+    with pytest.raises(extract.ExtractionError):
+        extract.require(figures, "deck", "alpha")
+    with pytest.raises(extract.ExtractionError):
+        extract.require(figures, "deck", "r1_ohm")
+
+
+def test_a_log_with_an_error_fails_and_model_notes_do_not():
+    extract.check_log("deck", "OSDI(debug) n.x1: WARNING: voltage is greater than vmax\nr1_ohm = 2\n", 0)
+    with pytest.raises(extract.ExtractionError):
+        extract.check_log("deck", "Error: measure  current1  :  out of interval\n", 0)
+    with pytest.raises(extract.ExtractionError):
+        extract.check_log("deck", "doAnalyses: TRAN:  Timestep too small\n", 0)
+    with pytest.raises(extract.ExtractionError):
+        extract.check_log("deck", "", 1)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "flash.dat"
+    path.write_text("time x2\n" + "1 nan\n" * 20)
+    with pytest.raises(extract.ExtractionError):
+        extract.read_table(path, 2)
+    with pytest.raises(extract.ExtractionError):
+        extract.read_table(tmp_path / "missing.dat", 2)
+
+
+def test_cell_view_reads_the_netlist_banner():
+    text = "* The cells of bench model\n* stage1, extracted by Magic\n.subckt stage1 a b\n.ends\n* ota\n"
+    assert extract.cell_view(text, "stage1") == "extracted"
+    assert extract.cell_view(text, "ota") == "schematic"

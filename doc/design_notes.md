@@ -323,3 +323,37 @@ finger-merged extraction, the other blocks schematic) both completed. Neither st
 - **Trim range at fast passives is at risk.** Scaling the design values for fast passives at -40 C
   (R and C at 0.9, 170 ppm/K) the search chose code 15 for both stages, outside the 1 to 14 that F7
   asks for. This is a what-if on design values, not a corner run.
+
+## Block runs for the model
+
+The model takes its parameters from eleven short ngspice runs that `model/blocks/extract.py` makes
+at each corner, with stage one extracted and the other cells schematic. They took 300 to 390
+CPU-seconds a corner in trial runs at tt, ss_cold and ff_hot; `stage1_loop` (alpha and the DAC1
+edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
+
+| Figure (trial block runs) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| R1, Rd1, Roff | 20.27, 19.26, 799.8 kOhm | 22.24, 21.12, 871.3 kOhm | 18.53, 17.60, 731.1 kOhm |
+| C1 at codes 0, 8, 15 | 2.812, 3.842, 4.741 pF | 3.090, 4.220, 5.207 pF | 2.536, 3.464, 4.276 pF |
+| OTA1 gain, loop crossing at code 8 | 74.02 dB, 43.3 MHz | 73.82 dB, 48.4 MHz | 72.24 dB, 39.4 MHz |
+| alpha | 0.248 | 0.311 | 0.204 |
+| jitter of the retimed edge (estimate) | 1.46 ps | 1.49 ps | 1.48 ps |
+| flash thresholds | -204, -67, +69, +206 mV | -103, -28, +36, +101 mV | -313, -97, +98, +311 mV |
+
+- **The flash thresholds follow the ladder's common mode.** With x2 ramped through stage two into
+  the real ladder, the thresholds were about 40% narrower than their taps at ss_cold and 40 to 50%
+  wider at ff_hot, where the outer ones sit at 1.24 DAC2 units, because the reference pair sits at
+  vdd/2 and the signal pair at 0.6 V. A single comparator with ideal references gave 0.110 V with
+  the references centred at vdd/2 and 0.204 V centred at vref, at ss_cold. The quantizer bench
+  centres its references on vref, so it cannot see this.
+- **OTA1's input capacitance is close to C1.** The virtual ground holds about 3.7 pF, so the loop
+  crossing is near half the amplifier's own unity gain, and it moves from 38.7 to 52.4 MHz between
+  codes 0 and 15. The model takes the crossing at code 8 for its bandwidth, and leaves out of the
+  edge-charge table the charge that this capacitance holds between DAC1 levels, which the
+  bandwidth already carries.
+- **DAC1 moves later on a fall than on a rise.** From the sampling edge through Q1 and the retimer,
+  falling data reached the steering switches 92 ps later than rising data at tt (164 ps at
+  ss_cold, 57 ps at ff_hot), which lengthens every +1 pulse by 1.5 to 3 fC. The dac_edge_skew row
+  measures from the DAC's own data input (3 to 7 ps), so no row holds this skew yet.
+- **Mismatch samples are drawn per run.** The kit draws each device's mismatch in netlist order, so
+  each block run of one sample and the modulator run of that sample see different draws.
