@@ -357,3 +357,11 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   measures from the DAC's own data input (3 to 7 ps), so no row holds this skew yet.
 - **Mismatch samples are drawn per run.** The kit draws each device's mismatch in netlist order, so
   each block run of one sample and the modulator run of that sample see different draws.
+- **DAC1's edge charge costs about 7 dB.** With the block runs at tt the model gave 64.55 dB at
+  -6 dBFS (`signoff sim ... model --corner tt`). The same parameter file with the edge charge set
+  to zero gave 74.66 dB, and with only its mean (2 fC a transition) 67.76 dB, so the charge itself
+  and its change with input level both count. It comes from the retiming path, where falling data
+  reaches the steering switches 92 ps after rising data. An NRZ pulse that is longer for one sign
+  adds an error at every transition, and the number of transitions follows the input, so the
+  error is a distortion and not an offset. The path from Q1 through the retimer to the switches
+  must be balanced, or the DAC pulse timed by one clock edge for both signs.
