@@ -47,10 +47,11 @@ signoff: setup check-synth check-taps layout
 		PATH=$(abspath $(VENV))/bin:$$PATH signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
-# Stage one drawn, extracted by signoff's Magic run, then with its fingers joined for simulation
+# Stage one drawn, extracted by Magic through the drawn configuration, then with its fingers joined
+# for the models configuration, which reads the joined netlist
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/stage1.py
-	signoff extract signoff/hebquill.toml stage1
+	signoff extract signoff/stage1.toml stage1
 	python3 layout/merge_fingers.py build/extracted/stage1.spice build/extracted/stage1_merged.spice
 
 # Crossed corners, run once and outside CI

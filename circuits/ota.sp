@@ -36,8 +36,9 @@ xcc2 z2 outn cap_cmim w={cc} l={cc}
 * CMFB
 xrs1 outp cms vss rppd w=0.5u l=385u                        ; 200 kOhm sense, light against the 30 kOhm next-stage load
 xrs2 outn cms vss rppd w=0.5u l=385u
-xcs1 outp cms cap_cmim w=13u l=13u                          ; 250 fF, well above the sense gate so the sense adds no lag
-xcs2 outn cms cap_cmim w=13u l=13u
+* The top plates face cms, so the bottom plates' substrate capacitance loads the outputs instead.
+xcs1 cms outp cap_cmim w=24u l=24u                          ; 870 fF, ten times the CMFB gate with its drawn wiring
+xcs2 cms outn cap_cmim w=24u l=24u
 * The series resistor is where the loop bench cuts the common-mode loop.
 xrcm cms cmg vss rppd w=1u l=3.85u                          ; 1 kOhm, pole above 2 GHz
 xmct ctail vbn vss vss sg13_lv_nmos w=24u l=4u ng=4         ; 20 uA, same density as the first-stage load

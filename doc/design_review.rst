@@ -221,3 +221,20 @@ Review of the first cut
        the replica are strings of one unit, so the subtracted constant follows the drawn ratio.
      - Row test_mode_zero at every corner, with the modulator's zero-input segment printed beside
        it (``modulator.dc_zero_pct``).
+   * - C10
+     - high
+     - On the extracted stage one OTA1's CMFB margin read 45.8 degrees at ff_hot, -40 C, code 0,
+       because the drawn cmg net added about 78 fF against 500 fF of sense capacitance.
+     - Sense capacitors of 24 um (870 fF each) with their top plates on cms, the CMFB series
+       resistor beside the spines, and cms and cmg drawn between the output tracks.
+     - Row ota1_cm_pm on the extracted stage one at every corner and temperature (60.3 degrees
+       worst on the finger-merged netlist, 57.4 on Magic's own); rows ota2_cm_pm and ota2_pm for
+       the shared cell.
+   * - C11
+     - high
+     - The model with each corner's block runs gave 64.55 dB at tt: falling data reaches DAC1's
+       steering switches 92 ps after rising data, so every transition adds 1.3 to 2.7 fC, and the
+       number of transitions follows the input.
+     - Not fixed yet. The retiming path must be balanced, or the DAC pulse timed by one clock edge
+       for both signs.
+     - Row model_sndr with the block runs at every corner (pending).

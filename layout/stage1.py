@@ -421,8 +421,10 @@ nbrow, nb_end = row([
     ("ptap", "vss"),
 ], X0, y_nb)
 nb_top = max(one.get("top", 0) for one in nbrow)
-B_NETS = ["vss", "vbn", "ctail", "d3", "d4", "vbc", "d5", "d6", "vbc2", "cmg", "cd1", "cd2", "vref",
-          "o1n", "o1p", "outp", "outn", "tail", "sp", "sn", "ib", "vdd"]
+# The CMFB gate runs between the outputs that it senses, so its wiring adds to the sense capacitors
+# rather than dividing against them.
+B_NETS = ["vss", "vbn", "ctail", "d3", "d4", "vbc", "d5", "d6", "vbc2", "cd1", "cd2", "vref",
+          "o1n", "o1p", "outp", "cmg", "outn", "tail", "sp", "sn", "ib", "vdd"]
 channel_b = Channel(nb_top + 1.2, B_NETS)
 for device in nbrow:
     drop(device, channel_b)
@@ -464,18 +466,23 @@ for device in pbrow:
     drop(device, channel_b, "m4")
 
 # HORIZONTAL RESISTORS
-# Zero resistors, the CMFB series resistor and the cascode bias string, turned on their side so
-# that both heads rise into channel C.
+# Zero resistors and the cascode bias string, turned on their side so that both heads rise into
+# channel C. The CMFB series resistor sits at the far end beside the spines, so cmg stays short,
+# and cms shares its track, between the two outputs.
+right = max(nb_end, pb_end, x_end, p_end, array_right) + 2.0
 y_h = snap(pb_top + 2.5, 0.01)
-channel_c = Channel(y_h + 3.5, ["o1n", "z1", "o1p", "z2", "cmg", "vbc2", "vbc", "vbn", "cms", "outp", "outn",
+channel_c = Channel(y_h + 3.5, ["o1n", "z1", "o1p", "z2", "vbc2", "vbc", "vbn", "outp", "cms", "outn",
                                 "vref", "vcm", "vss", "sp", "sn"])
+channel_c.rows["cmg"] = channel_c.rows["cms"]
 x = X0 + 2.0
-for length, left, right in ((4.6, "o1n", "z1"), (4.6, "o1p", "z2"), (3.85, "cms", "cmg"),
-                            (46, "vbc2", "vbc"), (69, "vbc", "vbn")):
+for length, first, second in ((4.6, "o1n", "z1"), (4.6, "o1p", "z2"), (46, "vbc2", "vbc"), (69, "vbc", "vbn")):
     heads = resistor(x + length, y_h, 1.0, length, rotation=1)
-    for head, net in zip(heads, (left, right)):
+    for head, net in zip(heads, (first, second)):
         stub((head.x, head.y), channel_c, net)
     x += length + 4.0
+heads = resistor(snap(right - 3.0), y_h, 1.0, 3.85, rotation=1)
+for head, net in zip(heads, ("cms", "cmg")):
+    stub((head.x, head.y), channel_c, net)
 
 
 # LARGE PASSIVES
@@ -495,7 +502,12 @@ for length, width, bends, first, second in ((ROFF_L, 1.0, 29, "vref", "sp"), (RO
         stub((head.x, head.y), channel_c, net, "m4")
     x = heads[-1].x + width / 2 + 3.0
 x += 1.0
-for side, plate, sheet in ((20, "vcm", "vss"), (13, "outp", "cms"), (13, "outn", "cms"),
+with open(os.path.join(ROOT, "circuits", "ota.sp")) as deck:
+    SENSE = float(re.search(r"^xcs1 .* w=([\d.]+)u", deck.read(), re.M)[1])
+
+# The sense capacitors turn their top plates to cms, so the bottom plate's substrate capacitance
+# loads the outputs and not the CMFB gate.
+for side, plate, sheet in ((20, "vcm", "vss"), (SENSE, "cms", "outp"), (SENSE, "cms", "outn"),
                            (OTA["cc"], "z1", "outp"), (OTA["cc"], "z2", "outn")):
     capacitor(x, y_t, side, side)
     center = snap(x + side / 2)
@@ -518,10 +530,8 @@ for k, (net, channels) in enumerate((
         ("rp", (links_high, channel_a)),
         ("rn", (links_high, channel_a)))):
     spine(X0 - 2.0 - 0.8 * k, net, *channels)
-right = max(nb_end, pb_end, x_end, p_end, array_right) + 2.0
-for k, net in enumerate(("outp", "outn", "o1n", "o1p", "vbc2", "vbc", "vbn", "cmg", "cms")):
-    if net in channel_b.rows:
-        spine(right + 0.8 * k, net, channel_b, channel_c)
+for k, net in enumerate(("outp", "cmg", "outn", "o1n", "o1p", "vbc2", "vbc", "vbn")):
+    spine(right + 0.8 * k, net, channel_b, channel_c)
 gaps = [snap(X0 + SIDE / 2 + (n + 0.25) * CAP_PITCH) for n in range(17)]
 gaps = [gap for gap in gaps if gap > p_end + 1.0]
 for gap, net in zip(gaps, [f"{side}n{k}" for side in "pn" for k in range(4)]):

@@ -177,12 +177,28 @@ showed them.
   from the reference-to-output common-mode response, T = H/(1 - H). This reads 2.5 to 4 degrees
   below a cut inside the amplifier, because the sense capacitors divide against the CMFB gate, so
   the estimate errs low. Stage two is not drawn, and ota2_loop still cuts at the CMFB resistor.
-- **OTA1's common-mode loop loses its margin once drawn.** On the extracted stage one the port
-  estimate of the CMFB margin reads 45.8 degrees at ff_hot and -40 C and 51.1 degrees at tt, 27 C,
-  at trim code 0 (code 15: 49.2 and 54.3), against 56.7 and 62.1 degrees for the same estimate on
-  the schematic (ota1_loop in the CI run of this change). The method reads 2.5 to 4 degrees low, so
-  about 8 to 11 degrees come from the drawn wiring on the CMFB sense and gate nets. The row
-  ota1_cm_pm stands in the pending list until the CMFB loop is compensated for the drawn loads.
+- **OTA1's common-mode loop lost its margin once drawn.** The CMFB sense network passes the
+  output common mode through its resistors with unity gain, but through its capacitors only as
+  2Cs/(2Cs + Cp), where Cp is the CMFB gate with its wiring. In the first drawn stage one, cmg ran
+  about 250 um along channel C between the z2 and vbc2 tracks and 90 um along channel B beside vbc2
+  and cd1, which put 78 fF on the gate, and the port estimate read 45.8 degrees at ff_hot, -40 C,
+  trim code 0 (ota1_loop on Magic's extraction). The sense capacitors are now 24 um squares
+  (870 fF each) with their top plates on cms, the CMFB series resistor sits at the end of channel C
+  beside the spines, and cms and cmg run between the outp and outn tracks in both channels. Magic
+  now finds 19 fF from cms and cmg to nets other than the outputs, against 93 fF before. The worst
+  estimate is 60.3 degrees (ff_hot, -40 C, code 0), with 64.3 at tt and 67.5 at ss_cold, on the
+  finger-merged extraction (ota1_loop at the three corners, run on a copy of this tree).
+- **The larger sense capacitors load both OTAs.** OTA1's differential margin fell by 3 to 4 degrees
+  (66.2 worst, ff_hot, 105 C), and its loop crossing by about 3% (35.5 MHz at tt, 27 C, code 0,
+  against 36.5). OTA2 shares the cell. On the schematic its common-mode margin is 57.7 degrees worst
+  (57.6 before), its differential margin 84.1 degrees (88.6 before), and its gain is unchanged. The
+  noise1 estimate stays at 30.4 uV (ss_cold, 105 C).
+- **The finger merge reads the loops optimistically.** At ff_hot, -40 C, code 0, Magic's
+  finger-by-finger extraction gives 57.4 degrees of common-mode margin against 60.3 on the merged
+  netlist, and 65.7 against 67.1 degrees of differential margin. The merge should be exact for
+  parallel fingers on the same nets, so the gap points to a geometry term of the transistor model
+  that depends on the finger count. The cause is not found yet, and the row holds on both
+  netlists.
 - **The extraction listed every finger as a transistor.** Magic's netlist of stage one held 299
   MOS devices against about 80 in the schematic, because each finger of a multi-finger device came
   out as a device of its own on the same four nets. In the long runs the transistor model takes
