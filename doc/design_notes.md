@@ -195,10 +195,12 @@ showed them.
   noise1 estimate stays at 30.4 uV (ss_cold, 105 C).
 - **The finger merge reads the loops optimistically.** At ff_hot, -40 C, code 0, Magic's
   finger-by-finger extraction gives 57.4 degrees of common-mode margin against 60.3 on the merged
-  netlist, and 65.7 against 67.1 degrees of differential margin. The merge should be exact for
-  parallel fingers on the same nets, so the gap points to a geometry term of the transistor model
-  that depends on the finger count. The cause is not found yet, and the row holds on both
-  netlists.
+  netlist, and 65.7 against 67.1 degrees of differential margin. The gap is in the transistor
+  model, not in the nets. One NMOS of four 4 x 1 um fingers, biased alike at ff and -40 C, carries
+  the same drain current to 1e-9 as a single device with ng = 4, but its gate current at 10 MHz
+  is 2.8% higher and its gate-to-drain current 4.8% higher (an operating-point and AC check of the
+  two forms). The merged netlist follows the schematic's convention (one device with ng fingers),
+  and the row holds on both netlists.
 - **The extraction listed every finger as a transistor.** Magic's netlist of stage one held 299
   MOS devices against about 80 in the schematic, because each finger of a multi-finger device came
   out as a device of its own on the same four nets. In the long runs the transistor model takes
