@@ -38,9 +38,10 @@ modulator: setup check-synth layout
 unit: setup
 	$(PY) -m pytest -q tests
 
-# The eleven long runs take most of CI's time, so every run starts at once rather than the long
-# ones waiting behind the short benches for a free core.
-SIGNOFF_JOBS := 16
+# The eleven long runs take most of CI's time. With every run started at once they share the cores
+# to the end, so none of them starts late and finishes alone after the others. With 16 at a time
+# the test-mode runs started 19 minutes after the modulator runs on 8 cores.
+SIGNOFF_JOBS := 32
 signoff: setup check-synth check-taps layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

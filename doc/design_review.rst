@@ -164,8 +164,10 @@ Review of the first cut
      - Traced by cut-down decks to the trapezoidal rule ringing on the femtosecond inner node of
        every MIM capacitor (the kit's 55 mOhm series resistor), and to Gear steps landing across
        the retiming receivers' transitions. The long benches use Gear with a 0.25 ns step ceiling,
-       which ends the ringing, but a run still stops (ss_cold at 5.53 us), so C1 stays open.
-       The cut-down runs and their results are in ``doc/design_notes.md``.
+       which ends the ringing, but runs still stop: in the CI check of commit 3626df3 the ss_cold
+       modulator run at 3.688 us and mismatch sample 4 at 8.219 us (node clk, while the
+       comparators regenerate) and the ff_hot test-mode run at 4.568 us (node vinp), so C1 stays
+       open. The cut-down runs and their results are in ``doc/design_notes.md``.
      - Not met yet. Every long run that stops stands in ``signoff/pending`` with its stop;
        ``make robustness`` (ten more mismatch draws, two other step ceilings) has not been run.
    * - C2
@@ -193,8 +195,10 @@ Review of the first cut
      - Every clock cost at least 125 time points, and CI's long runs came to about 330 CPU-minutes.
      - The long runs print their time points, Newton iterations, rejected steps and iterations per
        point, and .ci/run prints CI's CPU time against the 170 CPU-minute budget.
-     - ``benches/modulator_post.py`` figures; CI log. The budget is not met yet (see the pending
-       list and the README).
+     - ``benches/modulator_post.py`` figures; CI log. The budget is not met yet: 430,000 to
+       445,000 iterations a long run and 605 CPU-minutes for CI (``ci_cpu_budget`` in the pending
+       list). Stage one's extraction is simulated with its fingers joined, which took about 28% off
+       a long run.
    * - C6
      - medium
      - Flash kickback narrows stage two's range near full scale.

@@ -98,41 +98,63 @@ its layout, so every bench that holds stage one simulates its extracted netlist 
 
 ## Results
 
-The block figures below come from the CI check of this change (`.ci/run` on a clean clone, run
-`build/signoff/hebquill`), at tt, ss_cold and ff_hot, each at -40, 27 and 105 C. Stage one is
-simulated from its extracted layout (capacitance only) in every bench that holds it: ota1_loop,
-noise1, dac_edge, modulator and test_mode. Stage two, the quantizers, the retimer and the bias are
-schematics. The noise figure is an estimate from .noise. The DAC edge figures are from the same
-bench on the extracted stage one, run outside CI while the layout was mended. Rows not met, and
+The table below and `doc/datasheet.md` are written by `make datasheet` from the sign-off output of
+one `.ci/run` on a clean clone of commit 3626df3 (`build/signoff/hebquill`). Later commits change
+the pending list, the documents, the number of runs that CI starts at once and the DAC edge
+bench's time limit, not the circuits or the decks. In that run the DAC edge bench at tt and 105 C
+did not finish within its 30 minutes, so its two rows lack that point. The datasheet prints every
+row at each corner with its margin and the run that made it, and each figure names its netlist:
+model, schematic, or stage one extracted. The noise figures are estimates from .noise. Rows not met, and
 rows whose runs stop, stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Where | Status |
-| --- | --- | --- | --- | --- |
-| OTA1 DC gain in its integrator loop | at least 60 dB | 71.56 dB | ss_cold, 105 C | met, extracted |
-| OTA1 differential loop phase margin | at least 55 deg | 68.78 deg | ff_hot, 105 C, code 15 | met, extracted |
-| OTA1 common-mode loop phase margin (port estimate) | at least 55 deg | 45.83 deg | ff_hot, -40 C, code 0 | missed, extracted |
-| OTA2 DC gain in its integrator loop | at least 60 dB | 72.85 dB | ss_cold, 105 C | met, schematic |
-| OTA2 differential loop phase margin | at least 55 deg | 88.59 deg | ff_hot, 105 C | met, schematic |
-| OTA2 common-mode loop phase margin | at least 55 deg | 57.63 deg | ff_hot, -40 C | met, schematic |
-| stage-one noise, 100 Hz to 250 kHz, estimate from .noise | at most 40 uV | 30.64 uV | ss_cold, 105 C | met, extracted |
-| stage-one noise, stretch | at most 25 uV | 30.64 uV | ss_cold, 105 C | missed (stretch) |
-| comparator decision with 1 mV input | at most 4 ns | 1.332 ns | ss_cold, -40 C | met, schematic |
-| decisions after a 0.5 mV one, against 150 mV of the other sign | 0 | 0 | every corner | met, schematic |
-| bias start-up after the supply ramp | at most 2 us | 0.701 us | ss_cold, -40 C | met, schematic |
-| DAC1 current left past +FS and the idle offset | at least 0 % | 2.70 % | ff_hot | met, extracted |
-| DAC1 break before make, both edges | at least 0 ps | 31.1 ps | ff_hot, 105 C | met, extracted |
-| DAC1 rising against falling edge | within 10 ps | -3.41 ps | ff_hot, 105 C | met, extracted |
-| stage one DAC1 to input current ratio (`signoff/stage1.toml`) | 1.0500 to 1.0553 | 1.0527 to 1.0528 | every corner | met, extracted |
-
-The whole-modulator and test-mode runs are listed row by row in `signoff/pending` until they all
-complete. In the CI check of this change the ss_cold modulator run stopped with "timestep too
-small" at 5.53 us, 0.57 ns after a clock edge, the three test-mode runs did not finish within the
-bench's 70 minutes, and the other modulator runs had not finished when these notes were written. The first cut's figures (trapezoidal rule, schematic, no drawn layout) were
--0.06, -0.11 and -0.32 %FS at tt and 1.00 mW.
-
-The long benches use Gear integration with a 0.25 ns step ceiling. They still stop with ngspice's
-"timestep too small" in some runs, so C1 of the design review is open. CI does not yet fit its
-budget of 170 CPU-minutes, and `.ci/run` prints its wall and CPU time against it.
+<!-- results: doc/make_datasheet.py -->
+| Row | Limit | Worst | Where | Status | Netlist |
+| --- | --- | --- | --- | --- | --- |
+| OTA1 DC gain in its integrator loop | at least 60 dB | 71.56 dB | ss_cold, 105 C | met | stage1 extracted, rest schematic |
+| OTA1 differential loop phase margin in its integrator loop | at least 55 deg | 66.217 deg | ff_hot, 105 C | met | stage1 extracted, rest schematic |
+| OTA1 common-mode feedback loop phase margin | at least 55 deg | 60.311 deg | ff_hot, -40 C | met | stage1 extracted, rest schematic |
+| OTA2 DC gain in its integrator loop | at least 60 dB | 72.853 dB | ss_cold, 105 C | met | schematic |
+| OTA2 differential loop phase margin in its integrator loop | at least 55 deg | 84.095 deg | ff_hot, 105 C | met | schematic |
+| OTA2 common-mode feedback loop phase margin | at least 55 deg | 57.698 deg | ff_hot, -40 C | met | schematic |
+| stage-one input-referred noise, 100 Hz to 250 kHz, estimate from .noise | at most 40 uV | 30.394 uV | ss_cold, 105 C | met | stage1 extracted, rest schematic |
+| stage-one input-referred noise, stretch, estimate from .noise | at most 25 uV | 30.394 uV | ss_cold, 105 C | missed, stretch goal | stage1 extracted, rest schematic |
+| comparator decision with 1 mV input, from the clock edge | at most 4 ns | 1.3315 ns | ss_cold, -40 C | met | schematic |
+| bias start-up after the supply ramp | at most 2 us | 0.70065 us | ss_cold, -40 C | met | schematic |
+| modulator averaged DC error at -0.4, 0, +0.4 FS, typical corner, transistors | at most 1 %FS | 0.3525 %FS | tt, 27 C | met | stage1 extracted, rest schematic |
+| modulator averaged DC error at -0.4, 0, +0.4 FS, before trim, transistors | at most 1 %FS | | | not measured | |
+| modulator averaged DC error with device mismatch, typical corner, transistors | at most 1 %FS | | | not measured | |
+| analog power from VDD and VREF while converting, transistors | at most 1.6 mW | 1.0039 mW | tt, 27 C | met | stage1 extracted, rest schematic |
+| model against transistors on the averaged DC output | at most 0.5 %FS | | | not measured | |
+| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 61.56 dB | ff_hot, 105 C | missed | model |
+| SNDR stretch, model | at least 75 dB | 61.56 dB | ff_hot, 105 C | missed, stretch goal | model |
+| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -76.27 dBFS | ss_cold, -40 C | met | model |
+| cancellation logic, self-checking bench against the model | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
+| cancellation logic, outputs known after reset in Icarus | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 19.029 ns | tt, no corner | met | OpenROAD flow |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.28 ns | tt, no corner | met | OpenROAD flow |
+| routing violations after detailed route | at most 0 | 0 | tt, no corner | met | OpenROAD flow |
+| test mode reads zero with 50 ohm sources holding the pins at +0.4 FS, transistors | -0.1 to 0.1 %FS | | | not measured | |
+| +0.95 FS read within 1% FS from 32 clocks after test mode ends, transistors | -1 to 1 %FS | | | not measured | |
+| x2 within its swing per side at +0.95 FS, transistors | at most 0.25 V | | | not measured | |
+| flash decisions against x2 beyond 10 mV from a threshold, test mode and +0.95 FS, transistors | at most 0 | | | not measured | |
+| Q1 decisions against the sign of x1 beyond 10 mV, test mode and +0.95 FS, transistors | at most 0 | | | not measured | |
+| retimed bits beyond the rails, test mode and +0.95 FS, transistors | at most 20 mV | | | not measured | |
+| Q1 decisions against the sign of x1 beyond 10 mV while converting, transistors | at most 0 | | | not measured | |
+| Q1 decisions against the sign of x1 beyond 10 mV, mismatch samples, transistors | at most 0 | | | not measured | |
+| flash decisions against x2 beyond 10 mV from a threshold while converting, transistors | at most 0 | | | not measured | |
+| retimed bits beyond the rails while converting, transistors | at most 20 mV | | | not measured | |
+| retimed bits beyond the rails while converting, mismatch samples, transistors | at most 20 mV | | | not measured | |
+| DAC1 steering gates never overlap, so the virtual grounds are never joined, both edges | at least 0 ps | | | not measured | |
+| DAC1 current left on each side past a +FS input and the idle offset, operating point | at least 0 % | 2.7287 % | ss_cold, -40 C | met | stage1 extracted, rest schematic |
+| DAC1 moves equally late on rising and falling data, so no pulse sign is lengthened | -10 to 10 ps | | | not measured | |
+| retimed decisions against a 150 mV input right after a 0.5 mV decision, both signs, every comparator | at most 0 | 0 | tt, -40 C | met | schematic |
+| stage-one trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 2 | ss_cold, -40 C | met | model |
+| stage-two trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 13 | ff_hot, 105 C | met | model |
+| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 61.86 dB | ff_hot, 105 C | missed | model |
+| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 54.25 dB | ss_cold, -40 C | missed | model |
+| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.2398 V | ff_hot, 105 C | met | model |
+| jitter of the retimed DAC edge, estimate from .noise on the delay line | at most 2e-12 s | 1.486e-12 s | ss_cold, -40 C | met | model |
+<!-- end of results -->
 
 ## Use
 
@@ -142,7 +164,8 @@ packages into `build/venv` first.
     make modulator    # the whole modulator at tt: DC errors, power, time points
     make test         # unit tests, then signoff run on every configuration in signoff/
 
-`make layout` draws stage one, `make crossed` runs the block benches at the crossed corners and
+`make layout` draws stage one, `make datasheet` writes the datasheet, its plots and the results
+table from the last `make test`, `make crossed` runs the block benches at the crossed corners and
 `make robustness` runs the modulator at ten more mismatch draws and two other step ceilings. The
 last two run outside CI.
 

@@ -289,6 +289,18 @@ finger-merged extraction, the other blocks schematic) both completed. Neither st
   retiming clock's rising edge. The Gear runs show no ringing from point to point, so this is the
   output inverters' gate-to-drain kick as their inputs switch, not the integration. The row's
   20 mV was chosen to catch the trapezoidal rule's ringing, and it stays as it is.
+- **The ss_cold run stops again after the CMFB mend.** In the CI check of the mended stage one the
+  ss_cold modulator run stopped with "timestep too small" at 3.688 us, trouble at node clk, and
+  the earlier ss_cold stop (5.532 us, before the finger merge) fell at the same phase, 0.56 ns
+  after the rising clock edge. We ran the deck again to the stop with every node saved from
+  3.67 us and it stopped at the same point. The five comparators are regenerating there: their
+  integration nodes fall from 1.1 V to 0.1 V in 250 ps, Q1's outputs have begun to fall, and the
+  accepted steps had grown again from 5 ps to 70 ps. The pin clock (50 ohm into two inverter
+  inputs, a node of about 0.5 ps) moves by 1 to 2 mV from point to point as the comparator
+  clock buffer kicks it. A step of 3e-22 s that is still refused means a charge or current that
+  jumps, so the next step is to find which device's charge is discontinuous at that point. The
+  test-mode run at ff_hot stopped at 4.568 us with trouble at node vinp, 5.86 ns after a rising
+  edge, near the retiming edge, where the pin sits on R1 with the series NMOS open.
 - **Each long run costs about 430,000 Newton iterations**, almost three times the 150,000 of the
   plan, and about 45 CPU-minutes on this machine while shared.
 
