@@ -78,7 +78,8 @@ robustness: setup check-synth layout
 
 # The datasheet, its plots and the README's results from the last sign-off run, outside CI
 datasheet: $(VENV)/ready
-	$(PY) doc/make_datasheet.py build/signoff/hebquill --readme README.md
+	$(PY) doc/make_datasheet.py build/signoff/hebquill --readme README.md \
+		--model-parameters build/signoff/hebquill/spec/model/tt/block_parameters.json
 
 pending:
 	@echo "== signoff/pending"
