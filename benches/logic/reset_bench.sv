@@ -51,22 +51,12 @@ module reset_bench;
     y2 = 4'bxxxx;
   endtask
 
-  task automatic hold_reset(input string phase, input bit unknown_inputs);
-    for (int n = 0; n < CLOCKS_IN_RESET; n++) begin
+  task automatic clock_and_check(input string phase, input int clocks, input bit unknown_inputs);
+    for (int n = 0; n < clocks; n++) begin
       if (unknown_inputs)
         drive_unknown();
       else
         drive_random();
-      @(posedge clk);
-      #(CHECK_DELAY);
-      check_outputs(phase);
-      #(INPUT_DELAY - CHECK_DELAY);
-    end
-  endtask
-
-  task automatic run(input string phase);
-    for (int n = 0; n < CLOCKS_RUNNING; n++) begin
-      drive_random();
       @(posedge clk);
       #(CHECK_DELAY);
       check_outputs(phase);
@@ -83,13 +73,13 @@ module reset_bench;
     rst_n = 1'b0;
     #1;
     check_outputs("reset asserted");
-    hold_reset("reset, unknown inputs", 1);
-    hold_reset("reset, random inputs", 0);
+    clock_and_check("reset, unknown inputs", CLOCKS_IN_RESET, 1);
+    clock_and_check("reset, random inputs", CLOCKS_IN_RESET, 0);
 
     // RELEASE
     drive_random();
     rst_n = 1'b1;
-    run("after release");
+    clock_and_check("after release", CLOCKS_RUNNING, 0);
 
     // RESET WHILE RUNNING
     // Asserted between edges with unknown inputs, which stay unknown after release until 2 ns
@@ -99,12 +89,12 @@ module reset_bench;
     drive_unknown();
     #1;
     check_outputs("reset asserted while running");
-    hold_reset("second reset, unknown inputs", 1);
+    clock_and_check("second reset, unknown inputs", CLOCKS_IN_RESET, 1);
     rst_n = 1'b1;
     #1;
     check_outputs("second release");
     #(PERIOD - INPUT_DELAY - 3.0);
-    run("after second release");
+    clock_and_check("after second release", CLOCKS_RUNNING, 0);
 
     $display("output checks = %0d", checks);
     $display("unknowns = %0d", unknowns);
