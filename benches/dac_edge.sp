@@ -39,6 +39,10 @@ efbn sn vinn fb 0 -0.5
 
 .csparam tclk = {tclk}
 .csparam supply = {vdd}
+* KLU: with sparse 1.3's pivot order the matrix of this deck fills in about threefold and its
+* factoring took about three quarters of the run; KLU gives the same figures in a fifth of the time.
+.options klu
+
 .tran 5p 52n
 .save v(d) v(xdut.xdac.g0) v(xdut.xdac.g1)
 

@@ -77,6 +77,10 @@ xrcmrep rcmt rcmb 0 rppd w=1u l=3.85u
 vrcm rcmt 0 0.605
 vrcmb rcmb 0 0.595
 
+* KLU: with sparse 1.3's pivot order the matrix of this deck fills in about threefold and its
+* factoring took about three quarters of the run; KLU gives the same figures in a fifth of the time.
+.options klu
+
 .control
 op
 
