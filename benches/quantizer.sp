@@ -78,10 +78,7 @@ cy20 y2_0 0 20f
 .csparam tclk={tclk}
 .csparam tfirst={tfirst}
 
-* The retimed edges are timed to a picosecond: Gear with a 20 ps ceiling reads the edge skew within
-* 0.5 ps of a 5 ps ceiling, where the trapezoidal rule at the default 50 ps read 6 ps more.
-.option method=gear
-.tran 50p 258n 0 20p
+.tran 50p 258n
 .save v(clk) v(clk_cmp) v(xret.clk_late) v(d1) v(d2_3) v(d2_2) v(d2_1) v(d2_0)
 + v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply)
 
@@ -119,24 +116,6 @@ print retime_delay_ns
 meas tran ty1 when v(y1)=$&half rise=1 from=$&rise1
 let retime_out_ns = (ty1 - tclkin)*1e9
 print retime_out_ns
-
-* EDGE SKEW OF THE RETIMED BITS
-* Every output rises after the retiming edge of clock one and falls after that of clock two. A bit
-* that moves later on one edge than on the other lengthens every DAC pulse of one sign, an error
-* that follows the transition density. The figure is the worst of the five, with its sign.
-meas tran tlate2 when v(xret.clk_late)=$&half rise=1 from=$&rise2
-let skew_worst = 0
-foreach out y1 y2_3 y2_2 y2_1 y2_0
-  meas tran tyr when v($out)=$&half rise=1 from=$&tlate
-  meas tran tyf when v($out)=$&half fall=1 from=$&tlate2
-  let skew = ((tyf - tlate2) - (tyr - tlate))*1e12
-  echo "$out retimed fall after rise: $&skew ps"
-  if abs(skew) > abs(skew_worst)
-    let skew_worst = skew
-  end
-end
-let retime_skew_ps = skew_worst
-print retime_skew_ps
 
 * RETIMED DECISIONS
 * Each output must read high through cycle one and low through cycle two.

@@ -66,6 +66,27 @@ showed them.
   0.6 V output common mode and the reference pair at vdd/2, and their gains differ with the gap, so
   the outer thresholds moved by about 25% in the first quantizer runs. A threshold error only reshapes
   stage two's quantization error, which the cancellation removes, so the ladder stays for now.
+- **Balancing the retiming latch did not balance DAC1 (attempt 1 on the edge charge).** The model's
+  block runs showed falling data reaching DAC1's steering switches 92 ps after rising data at tt
+  (164 ps at ss_cold, 57 ps at ff_hot), and a bench of the retimer alone (schematic, 30 fF on each
+  bit, outside CI) put 60 to 136 ps of it in the retiming latch: a rising bit started when the NMOS
+  clock gate, on clk_late itself, opened, and a falling bit waited for clk_lateb one inverter later
+  and then for a series pair of 1 um PMOS. With both clocks one stage after clk_late (clk_lateb
+  through the inverter, clk_n through a 3 um and 6 um always-on transmission gate, with the 10 fF
+  route of clk_n in place), a 3 um PMOS pair and a 1.7 um output NMOS, the retimed bits rose and
+  fell within 6 ps of each other at the three corners in the quantizer bench (20 fF loads, Gear at
+  a 20 ps ceiling). In the CI check of that change (commit d322cd7, stopped after 40 minutes) the
+  model's stage1_loop run then read the fall 44 ps earlier than the rise at the steering switches
+  (60 ps at its 0.25 ns ceiling; 43.9 ps with a 50 ps ceiling on one level, outside CI), so the mean
+  edge charge went from +2.0 to -1.2 fC a transition, while its change over -0.4 to +0.4 FS stayed
+  1.85 fC (-1.96, -1.40, -0.11 fC against 1.30, 2.11, 2.66 fC). model.sndr_db read 64.47 dB at tt
+  and 63.64 dB at ff_hot, against 64.55 and 61.56 dB. The skew that matters is at the steering
+  gates, where DAC1's input inverter turns the latch's unequal edge rates into time, and the part
+  of the charge that changes with input level, which sets the distortion, does not come from the
+  skew. The same change moved the long runs' stops: the tt run stopped at 6.94 us (node test) and
+  mismatch samples 2 and 3 at 2.13 and 3.57 us, where all three had finished before, so the change
+  was taken back. The next attempt should time the steering from one clock edge for both signs and
+  find the source of the level-dependent charge first.
 
 ## DAC
 
@@ -77,6 +98,19 @@ showed them.
   three corners (schematic). A row now holds the skew within 10 ps.
 
 ## Whole-modulator run time
+
+- **CI stopped OTA1's loop runs after 30 minutes.** With every run started at once, eight of the
+  nine ota1_loop runs gave no value in the CI check of commit 65338c7 (96 minutes, 662 CPU-minutes
+  on 8 cores). Each of the deck's five analyses computes its own operating point by gmin stepping,
+  about 1,300 Newton iterations, and with sparse 1.3's pivot order the matrix of three extracted
+  stage ones filled in from 32,420 to 91,753 entries, so factoring took 442 of the 546 s of one
+  operating point. With KLU the whole bench took 50 CPU-seconds at tt, 27 C, against about ten
+  CPU-minutes, and printed the same figures to every digit of the gain and margins (outside CI).
+  The DAC edge bench had the same fault (factoring 720 of 1,023 s) and took 79 CPU-seconds instead
+  of 443 with the same dead times and skew; ota2_loop read within 0.001 dB and 0.004 degrees. The
+  modulator's matrix fills in only from 15,579 to 6,811 entries, and KLU gave it nothing (46.4
+  against 45.7 CPU-seconds for its first 300 ns), so the long runs keep sparse 1.3, and noise1
+  keeps it because KLU gives wrong .noise results.
 
 - **The first whole-modulator run would have taken over an hour.** Each PSP device costs about 11 us of
   model evaluation per Newton iteration here, and the first netlist had about 550 transistors, so one
@@ -214,7 +248,10 @@ showed them.
 - **The DAC edge bench is slow on the extracted stage one.** Its operating point needs gmin
   stepping, and a run took from about 7 to 27 minutes of wall time on the loaded machine, against
   about a minute on the schematic. It holds the rows, but it is no longer a short bench for the
-  layout fault's reruns.
+  layout fault's reruns. The cause was the sparse solver's fill-in (see Whole-modulator run time):
+  with KLU a run takes one to two CPU-minutes, and the layout fault (DAC1's always-on gate drawn
+  at the far end of the switch row) is a [[fault]] entry that draws, extracts and reruns it; the
+  patched copy read 64.89 ps of skew at tt, 27 C (one run, outside CI).
 
 ## Crossed corners
 
