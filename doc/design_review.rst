@@ -198,7 +198,8 @@ Review of the first cut
      - ``benches/modulator_post.py`` figures; CI log. The budget is not met yet: 430,000 to
        445,000 iterations a long run and 605 CPU-minutes for CI (``ci_cpu_budget`` in the pending
        list). Stage one's extraction is simulated with its fingers joined, which took about 28% off
-       a long run.
+       a long run. The loop and DAC edge benches factor their matrices with KLU, about five times
+       faster than sparse 1.3 on the extracted stage one; the long runs gain nothing from it.
    * - C6
      - medium
      - Flash kickback narrows stage two's range near full scale.
@@ -239,6 +240,10 @@ Review of the first cut
      - The model with each corner's block runs gave 64.55 dB at tt: falling data reaches DAC1's
        steering switches 92 ps after rising data, so every transition adds 1.3 to 2.7 fC, and the
        number of transitions follows the input.
-     - Not fixed yet. The retiming path must be balanced, or the DAC pulse timed by one clock edge
-       for both signs.
+     - Not fixed yet. Attempt 1 (commit d322cd7, taken back) balanced the retiming latch's own
+       edges within 6 ps, but the steering gates then moved 44 ps earlier on falling data, the
+       charge's change with input level (1.85 fC from -0.4 to +0.4 FS) stayed, model.sndr_db read
+       64.47 dB at tt, and the long runs stopped at tt and in two more mismatch samples
+       (``doc/design_notes.md``). The steering must be timed alike for both signs where DAC1's
+       input inverter decides, and the level-dependent charge traced first.
      - Row model_sndr with the block runs at every corner (pending).

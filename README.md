@@ -102,10 +102,9 @@ its layout, so every bench that holds stage one simulates its extracted netlist 
 ## Results
 
 The table below and `doc/datasheet.md` are written by `make datasheet` from the sign-off output of
-one `.ci/run` on a clean clone of commit 3626df3 (`build/signoff/hebquill`). Later commits change
-the pending list, the documents, the number of runs that CI starts at once and the DAC edge
-bench's time limit, not the circuits or the decks. In that run the DAC edge bench at tt and 105 C
-did not finish within its 30 minutes, so its two rows lack that point. The datasheet prints every
+one `.ci/run` on a clean clone of commit a7f8da7 (`build/signoff/hebquill`), which ended with
+SIGNOFF OPEN for hebquill and SIGNOFF PASS for stage one in 70 minutes and 512.5 CPU-minutes on
+8 cores. Later commits change only the pending list's CPU line and the documents. The datasheet prints every
 row at each corner with its margin and the run that made it, and each figure names its netlist:
 model, schematic, or stage one extracted. The noise figures are estimates from .noise. Rows not met, and
 rows whose runs stop, stand in `signoff/pending` with their reasons.
@@ -117,8 +116,8 @@ rows whose runs stop, stand in `signoff/pending` with their reasons.
 | OTA1 differential loop phase margin in its integrator loop | at least 55 deg | 66.217 deg | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | OTA1 common-mode feedback loop phase margin | at least 55 deg | 60.311 deg | ff_hot, -40 C | met | stage1 extracted, rest schematic |
 | OTA2 DC gain in its integrator loop | at least 60 dB | 72.853 dB | ss_cold, 105 C | met | schematic |
-| OTA2 differential loop phase margin in its integrator loop | at least 55 deg | 84.095 deg | ff_hot, 105 C | met | schematic |
-| OTA2 common-mode feedback loop phase margin | at least 55 deg | 57.698 deg | ff_hot, -40 C | met | schematic |
+| OTA2 differential loop phase margin in its integrator loop | at least 55 deg | 84.096 deg | ff_hot, 105 C | met | schematic |
+| OTA2 common-mode feedback loop phase margin | at least 55 deg | 57.697 deg | ff_hot, -40 C | met | schematic |
 | stage-one input-referred noise, 100 Hz to 250 kHz, estimate from .noise | at most 40 uV | 30.394 uV | ss_cold, 105 C | met | stage1 extracted, rest schematic |
 | stage-one input-referred noise, stretch, estimate from .noise | at most 25 uV | 30.394 uV | ss_cold, 105 C | missed, stretch goal | stage1 extracted, rest schematic |
 | comparator decision with 1 mV input, from the clock edge | at most 4 ns | 1.3315 ns | ss_cold, -40 C | met | schematic |
@@ -147,9 +146,9 @@ rows whose runs stop, stand in `signoff/pending` with their reasons.
 | flash decisions against x2 beyond 10 mV from a threshold while converting, transistors | at most 0 | | | not measured | |
 | retimed bits beyond the rails while converting, transistors | at most 20 mV | | | not measured | |
 | retimed bits beyond the rails while converting, mismatch samples, transistors | at most 20 mV | | | not measured | |
-| DAC1 steering gates never overlap, so the virtual grounds are never joined, both edges | at least 0 ps | | | not measured | |
+| DAC1 steering gates never overlap, so the virtual grounds are never joined, both edges | at least 0 ps | 28.89 ps | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | DAC1 current left on each side past a +FS input and the idle offset, operating point | at least 0 % | 2.7287 % | ss_cold, -40 C | met | stage1 extracted, rest schematic |
-| DAC1 moves equally late on rising and falling data, so no pulse sign is lengthened | -10 to 10 ps | | | not measured | |
+| DAC1 moves equally late on rising and falling data, so no pulse sign is lengthened | -10 to 10 ps | -3.69 ps | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | retimed decisions against a 150 mV input right after a 0.5 mV decision, both signs, every comparator | at most 0 | 0 | tt, -40 C | met | schematic |
 | stage-one trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 2 | ss_cold, -40 C | met | model |
 | stage-two trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 13 | ff_hot, 105 C | met | model |

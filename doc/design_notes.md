@@ -110,7 +110,9 @@ showed them.
   of 443 with the same dead times and skew; ota2_loop read within 0.001 dB and 0.004 degrees. The
   modulator's matrix fills in only from 15,579 to 6,811 entries, and KLU gave it nothing (46.4
   against 45.7 CPU-seconds for its first 300 ns), so the long runs keep sparse 1.3, and noise1
-  keeps it because KLU gives wrong .noise results.
+  keeps it because KLU gives wrong .noise results. In the CI check of commit a7f8da7 every loop
+  and DAC edge run finished, with the same figures as before, and CI took 70 minutes and 512.5
+  CPU-minutes, the long runs most of it.
 
 - **The first whole-modulator run would have taken over an hour.** Each PSP device costs about 11 us of
   model evaluation per Newton iteration here, and the first netlist had about 550 transistors, so one
