@@ -77,7 +77,8 @@ efbpg spg vinp fbg 0 0.5
 efbng sng vinn fbg 0 -0.5
 
 * KLU: with sparse 1.3's pivot order the matrix of this deck fills in about threefold and its
-* factoring took about three quarters of the run; KLU gives the same figures in a fifth of the time.
+* factoring took about four fifths of the run; KLU gives the same figures in about a tenth of the
+* time.
 .options klu
 
 .control

@@ -196,10 +196,10 @@ Review of the first cut
      - The long runs print their time points, Newton iterations, rejected steps and iterations per
        point, and .ci/run prints CI's CPU time against the 170 CPU-minute budget.
      - ``benches/modulator_post.py`` figures; CI log. The budget is not met yet: 430,000 to
-       445,000 iterations a long run and 605 CPU-minutes for CI (``ci_cpu_budget`` in the pending
+       445,000 iterations a long run and 512.5 CPU-minutes for CI (``ci_cpu_budget`` in the pending
        list). Stage one's extraction is simulated with its fingers joined, which took about 28% off
-       a long run. The loop and DAC edge benches factor their matrices with KLU, about five times
-       faster than sparse 1.3 on the extracted stage one; the long runs gain nothing from it.
+       a long run. The loop and DAC edge benches factor their matrices with KLU, five to twelve
+       times faster than sparse 1.3 on the extracted stage one; the long runs gain nothing from it.
    * - C6
      - medium
      - Flash kickback narrows stage two's range near full scale.
