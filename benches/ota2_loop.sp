@@ -77,8 +77,8 @@ xrcmrep rcmt rcmb 0 rppd w=1u l=3.85u
 vrcm rcmt 0 0.605
 vrcmb rcmb 0 0.595
 
-* KLU, as on the OTA1 loop bench, whose extracted stage ones sparse 1.3 factors slowly; here it reads
-* the same figures as sparse 1.3 within 0.001 dB and 0.004 degrees.
+* KLU, as on the OTA1 loop bench, whose extracted stage ones sparse 1.3 factors slowly; here it
+* reads the same figures as sparse 1.3 within 0.001 dB and 0.004 degrees.
 .options klu
 
 .control
