@@ -113,7 +113,6 @@ showed them.
   keeps it because KLU gives wrong .noise results. In the CI check of commit a7f8da7 every loop
   and DAC edge run finished, with the same figures as before, and CI took 70 minutes and 512.5
   CPU-minutes, the long runs most of it.
-
 - **The first whole-modulator run would have taken over an hour.** Each PSP device costs about 11 us of
   model evaluation per Newton iteration here, and the first netlist had about 550 transistors, so one
   iteration took 7.5 ms. With reltol 1e-4 the run also needed about 11,500 time points per us. Three
