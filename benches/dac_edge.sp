@@ -18,13 +18,15 @@ vinn vinn 0 pwl(0 0.6 0.5n 0.6 1.5n 0.3)
 rsp sp pinp 50
 rsn sn pinn 50
 
-* DATA FROM A RETIMING LATCH OUTPUT
+* DATA AND ITS COMPLEMENT FROM TWO RETIMING LATCH OUTPUTS
 vdata dsrc 0 pulse(0 {vdd} 2n 100p 100p {tclk/2 - 100p} {tclk})
 xdrv d dsrc vdd 0 sg13g2_buf_1
+vdatab dsrcb 0 pulse({vdd} 0 2n 100p 100p {tclk/2 - 100p} {tclk})
+xdrvb db dsrcb vdd 0 sg13g2_buf_1
 
 * STAGE ONE, CODE 8, AND ITS LOADS
 * The amplifier holds the virtual grounds that the steering switches see, as in the modulator.
-xdut pinp pinn vref 0 d vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
+xdut pinp pinn vref 0 d db vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
 xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 strongarm
 xnext x1p x1n vref vdd vdd 0 0 vdd 0 0 0 ib2 x2p x2n x2p x2n vdd 0 stage2
 

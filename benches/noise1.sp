@@ -18,7 +18,7 @@ rsp sp pinp 50
 rsn sn pinn 50
 
 * STAGE ONE, D1 HIGH, CODE 8
-xdut pinp pinn vref 0 vdd vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
+xdut pinp pinn vref 0 vdd 0 vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
 
 * LOADS
 xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 strongarm

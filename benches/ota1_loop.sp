@@ -23,7 +23,7 @@ vg0 vg0 0 0.3
 ib10 ib10 0 10u
 rsp0 sp0 pinp0 50
 rsn0 sn0 pinn0 50
-xs0 pinp0 pinn0 vref1 0 vdd 0 0 0 0 ib10 outp0 outn0 cfp0 cfn0 vdd 0 stage1
+xs0 pinp0 pinn0 vref1 0 vdd 0 0 0 0 0 ib10 outp0 outn0 cfp0 cfn0 vdd 0 stage1
 vinjp0 cfp0 outp0 dc 0 ac 0
 vinjn0 cfn0 outn0 dc 0 ac 0
 iinjp0 0 cfp0 dc 0 ac 0
@@ -36,7 +36,7 @@ xn0 cfp0 cfn0 vref vdd vdd 0 0 vdd 0 0 0 ib20 x2p0 x2n0 x2p0 x2n0 vdd 0 stage2
 ib1f ib1f 0 10u
 rspf spf pinpf 50
 rsnf snf pinnf 50
-xsf pinpf pinnf vref1 0 vdd vdd vdd vdd vdd ib1f outpf outnf cfpf cfnf vdd 0 stage1
+xsf pinpf pinnf vref1 0 vdd 0 vdd vdd vdd vdd ib1f outpf outnf cfpf cfnf vdd 0 stage1
 vinjpf cfpf outpf dc 0 ac 0
 vinjnf cfnf outnf dc 0 ac 0
 iinjpf 0 cfpf dc 0 ac 0
@@ -66,7 +66,7 @@ efbnf snf vinn fbf 0 -0.5
 ib1g ib1g 0 10u
 rspg spg pinpg 50
 rsng sng pinng 50
-xsg pinpg pinng vref1 0 vdd vdd 0 0 0 ib1g outpg outng outpg outng vdd 0 stage1
+xsg pinpg pinng vref1 0 vdd 0 vdd 0 0 0 ib1g outpg outng outpg outng vdd 0 stage1
 xqg outpg outng vref vref 0 qg qbg vdd 0 strongarm
 xr12pg outpg vg0 0 rppd w=1u l={r12_l}
 xr12ng outng vg0 0 rppd w=1u l={r12_l}

@@ -64,11 +64,14 @@ xb1 clk_cmp d2_1 d2_1b drive vdd vref flashbit k={k1} rsource={rsource}
 xb0 clk_cmp d2_0 d2_0b drive vdd vref flashbit k={k0} rsource={rsource}
 
 * RETIMER
-xret clk clk_cmp d1 d2_3 d2_2 d2_1 d2_0 y1 y2_3 y2_2 y2_1 y2_0 vdd 0 retimer
+xret clk clk_cmp d1 d1b d2_3 d2_2 d2_1 d2_0 y1 y1r y1rb y2_3 y2_2 y2_1 y2_0 vdd 0 retimer
 
 * DAC LOADS
-* One DAC element input and its pin on each retimed output.
+* One DAC element input and its pin on each retimed output; DAC1's two rails and the y1 pin's
+* route and logic input.
 cy1 y1 0 20f
+cy1r y1r 0 15f
+cy1rb y1rb 0 15f
 cy23 y2_3 0 20f
 cy22 y2_2 0 20f
 cy21 y2_1 0 20f

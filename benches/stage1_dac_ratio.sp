@@ -11,8 +11,9 @@ vref vref 0 {vref}
 vinp inp 0 0.3
 vinn inn 0 0.3
 vd1 d1 0 0
+ed1b d1b 0 vdd d1 1   ; the complement rail
 ib ib 0 10u
-xs1 inp inn vref 0 d1 vdd 0 0 0 ib outp outn outp outn vdd 0 stage1
+xs1 inp inn vref 0 d1 d1b vdd 0 0 0 ib outp outn outp outn vdd 0 stage1
 vgp xs1.sp 0 0.3
 vgn xs1.sn 0 0.3
 

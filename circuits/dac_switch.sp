@@ -1,7 +1,8 @@
 * One NRZ feedback DAC element's steering switches, at the virtual grounds
-.subckt dac_switch d a b outp outn vdd vss sw=8u
+.subckt dac_switch d dn a b outp outn vdd vss sw=8u
 * d = 1 sends the source current at a into outn and draws the sink current at b out of outp.
-* The source resistor runs from vref to a and the sink resistor from b to vss, outside the cell.
+* dn is d's complement, from a path drawn like d's. The source resistor runs from vref to a and the
+* sink resistor from b to vss, outside the cell.
 
 * STEERING SWITCHES AT 0.3 V
 * Break before make: each pair opens before its partner closes, so outp and outn are never joined.
@@ -12,16 +13,15 @@ xsbn b g0 outn vss sg13_lv_nmos w={sw} l=0.13u ng=4
 
 * NON-OVERLAP GENERATOR
 * Cross-coupled NOR pair, so a gate rises only after its partner has fallen below the NOR threshold.
-* An inner inverter feeds both NOR inputs, the true one through a second inverter and the complement
-* through an always-on transmission gate. The retimer's edge and the d1 wire reach the NORs only
-* through the inner inverter, and a load added to both dt and db moves the two edges nearly alike.
-* A later move on one edge lengthens every pulse of one sign, so both paths are drawn alike.
-xinn nd d vss vss sg13_lv_nmos w=2u l=0.13u     ; inner inverter, drives both paths and the nd wire
-xinp nd d vdd vdd sg13_lv_pmos w=4u l=0.13u
-xdtn dt nd vss vss sg13_lv_nmos w=1u l=0.13u    ; true path
-xdtp dt nd vdd vdd sg13_lv_pmos w=2.5u l=0.13u  ; wider than the transmission gate's PMOS, centres the extracted skew
-xdbn nd vdd db vss sg13_lv_nmos w=1u l=0.13u    ; always on, complement path
-xdbp nd vss db vdd sg13_lv_pmos w=2u l=0.13u
+* Each NOR input comes through an inverter of its own from one rail of the complementary pair, so a
+* move to +1 and a move to -1 are mirror images of each other: whatever the rails' rise and fall
+* times, the +1 and -1 pulses have the same length, and the charge that the switching leaves at the
+* virtual grounds changes sign with the direction of the move, which the loop shapes out of band.
+* In the drawn stage one dt carries about 2.3 fF more wire than db, so its inverter is 15% wider.
+xdtn dt dn vss vss sg13_lv_nmos w=1.15u l=0.13u   ; dt = d, from the complement rail
+xdtp dt dn vdd vdd sg13_lv_pmos w=2.3u l=0.13u    ; twice the NMOS width for a trip point near vdd/2
+xdbn db d vss vss sg13_lv_nmos w=1u l=0.13u       ; db = !d, from the true rail
+xdbp db d vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 xg1na g1 db vss vss sg13_lv_nmos w=1u l=0.13u   ; NOR g1 = !(db | g0), drives two switch gates
 xg1nb g1 g0 vss vss sg13_lv_nmos w=1u l=0.13u

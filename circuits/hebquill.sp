@@ -6,20 +6,30 @@
 xbias ib1 ib2 vdd vss bias
 
 * LOOP STAGES
-xstage1 vinp vinn vref test y1 trim1_3 trim1_2 trim1_1 trim1_0 ib1 x1p x1n x1p x1n vdd vss stage1
+xstage1 vinp vinn vref test y1r y1rb trim1_3 trim1_2 trim1_1 trim1_0 ib1 x1p x1n x1p x1n vdd vss stage1
 xstage2 x1p x1n vref y2_3 y2_2 y2_1 y2_0 trim2_3 trim2_2 trim2_1 trim2_0 ib2 x2p x2n x2p x2n vdd vss stage2
 
 * STAGE-ONE QUANTIZER
 xq1 x1p x1n vref vref clk_cmp q1 q1b vdd vss strongarm
 
 * STAGE-TWO FLASH REFERENCES
-* Thresholds at +-0.052 and +-0.156 of vdd differential, about vdd/2. A threshold error only
-* reshapes stage two's quantization error, which the cancellation removes, so vdd is good enough here.
-xl0 vss ref1 vss rppd w=1u l=393.7u   ; 101 kOhm, 0.422 of the ladder
-xl1 ref1 ref2 vss rppd w=1u l=48.4u    ; 12.5 kOhm, 0.052 of the ladder
-xl2 ref2 ref3 vss rppd w=1u l=48.4u
-xl3 ref3 ref4 vss rppd w=1u l=48.4u
-xl4 ref4 vdd vss rppd w=1u l=393.7u   ; 240 kOhm in all, 5 uA
+* Thresholds wanted at +-0.052 and +-0.156 of vdd differential. The ladder's middle is tied to vref,
+* so the taps sit about x2's common mode, which stage two's CMFB holds at vref, and each StrongARM's
+* reference pair has the signal pair's overdrive at every supply and temperature; a ladder centred
+* on vdd/2 set thresholds 40% narrow at ss_cold and 40 to 50% wide at ff_hot. The taps lose about
+* 100 mV of common mode to the comparators' own kickback while they decide, where x2 is held by
+* stage two, so the reference pair counts for about 0.76 of its tap difference at tt. The taps are
+* therefore 1.32 times the thresholds wanted: a flash block run put the decisions at 0.91 to 1.04 of
+* them at tt, 0.84 to 0.98 at ss_cold and 0.96 to 1.12 at ff_hot. A threshold error only reshapes
+* stage two's quantization error, which the cancellation removes. The halves divide vref and
+* vdd - vref alike, so each pair of taps is a fixed fraction of vdd apart; they meet at vref with
+* 4 to 6 uA each, about 1 uA net at the supply corners.
+xl0 vss ref1 vss rppd w=1u l=371u     ; 95.2 kOhm, 0.793 of each half
+xl1 ref1 ref2 vss rppd w=1u l=64u      ; 16.5 kOhm, 0.138 of each half, twice the middle pair
+xl2 ref2 vref vss rppd w=1u l=32u      ; 8.27 kOhm to the middle at vref
+xl5 vref ref3 vss rppd w=1u l=32u
+xl3 ref3 ref4 vss rppd w=1u l=64u
+xl4 ref4 vdd vss rppd w=1u l=371u     ; 240 kOhm in all
 xcr1 ref1 vss cap_cmim w=10u l=10u    ; 0.15 pF per tap against comparator kickback
 xcr2 ref2 vss cap_cmim w=10u l=10u
 xcr3 ref3 vss cap_cmim w=10u l=10u
@@ -32,12 +42,14 @@ xq21 x2p x2n ref2 ref3 clk_cmp q21 q21b vdd vss strongarm
 xq20 x2p x2n ref1 ref4 clk_cmp q20 q20b vdd vss strongarm
 
 * RETIMING
-xretime clk clk_cmp q1 q23 q22 q21 q20 y1 y2_3 y2_2 y2_1 y2_0 vdd vss retimer
+xretime clk clk_cmp q1 q1b q23 q22 q21 q20 y1 y1r y1rb y2_3 y2_2 y2_1 y2_0 vdd vss retimer
 
 * WIRE LOAD ESTIMATES
 * About 0.1 fF per um, the clock and data run about 150 um between the quantizers, retimer and DACs.
 xwclk clk_cmp vss cparasitic c=15f
 xwy1 y1 vss cparasitic c=15f
+xwy1r y1r vss cparasitic c=10f    ; retimer to DAC1, both rails alike
+xwy1rb y1rb vss cparasitic c=10f
 xwy23 y2_3 vss cparasitic c=10f
 xwy22 y2_2 vss cparasitic c=10f
 xwy21 y2_1 vss cparasitic c=10f

@@ -1,7 +1,8 @@
 * Stage one: first-order active-RC loop filter with its NRZ DAC, idle offset and test-mode input
-.subckt stage1 inp inn vref test d1 t3 t2 t1 t0 ib outp outn cfp cfn vdd vss
+.subckt stage1 inp inn vref test d1 d1b t3 t2 t1 t0 ib outp outn cfp cfn vdd vss
 * cfp and cfn are the output plates of the integrating capacitors, tied to outp and outn one level
-* up, so that a loop bench can open the loop between the amplifier and its capacitors.
+* up, so that a loop bench can open the loop between the amplifier and its capacitors. d1 and d1b
+* are the retimed decision and its complement, from two matched latches.
 
 * INPUT RESISTORS AND SERIES NMOS
 * R1, Rd1 and the replica pair are strings of one rppd unit, so their ratios are set by counts.
@@ -25,7 +26,7 @@ xroffn sn vss vss rppd w=1u l={roff_l}
 * FEEDBACK DAC
 xrdsrc vref da vss unit_string19   ; Rd1 = 0.95 R1, sources (vref - 0.3 V)/Rd1
 xrdsnk db vss vss unit_string19    ; sinks 0.3 V/Rd1, so the common mode nets to zero
-xdac d1 da db sp sn vdd vss dac_switch sw={sw1_dac}
+xdac d1 d1b da db sp sn vdd vss dac_switch sw={sw1_dac}
 
 * INTEGRATING CAPACITORS
 xcp cfn sp t3 t2 t1 t0 vdd vss cap_trim cmid={c1_mid}

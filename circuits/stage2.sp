@@ -12,16 +12,38 @@ xrcmn sn vss vss rppd w=1u l={r12_l}
 * Each element has one Rd2 from vref and one to vss, steered to either side.
 xrs3 vref a3 vss rppd w=1u l={rd2_l}   ; Rd2, sets the quarter step against R12
 xrk3 b3 vss vss rppd w=1u l={rd2_l}
-xdac3 d2_3 a3 b3 sp sn vdd vss dac_switch sw={sw2_dac}
+xdac3 dp3 dn3 a3 b3 sp sn vdd vss dac_switch sw={sw2_dac}
 xrs2 vref a2 vss rppd w=1u l={rd2_l}
 xrk2 b2 vss vss rppd w=1u l={rd2_l}
-xdac2 d2_2 a2 b2 sp sn vdd vss dac_switch sw={sw2_dac}
+xdac2 dp2 dn2 a2 b2 sp sn vdd vss dac_switch sw={sw2_dac}
 xrs1 vref a1 vss rppd w=1u l={rd2_l}
 xrk1 b1 vss vss rppd w=1u l={rd2_l}
-xdac1 d2_1 a1 b1 sp sn vdd vss dac_switch sw={sw2_dac}
+xdac1 dp1 dn1 a1 b1 sp sn vdd vss dac_switch sw={sw2_dac}
 xrs0 vref a0 vss rppd w=1u l={rd2_l}
 xrk0 b0 vss vss rppd w=1u l={rd2_l}
-xdac0 d2_0 a0 b0 sp sn vdd vss dac_switch sw={sw2_dac}
+xdac0 dp0 dn0 a0 b0 sp sn vdd vss dac_switch sw={sw2_dac}
+
+* DAC2 RAILS
+* Stage two's bits come single-ended from the retimer, so each element makes its pair here: the
+* complement through an inverter and the true rail through an always-on transmission gate of about
+* the inverter's delay. What skew is left lengthens DAC2 pulses of one sign, an error that reaches
+* the output through stage one's first-order noise transfer in the cancellation.
+xn3n dn3 d2_3 vss vss sg13_lv_nmos w=1u l=0.13u   ; complement, sized as a DAC input inverter
+xn3p dn3 d2_3 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xt3n d2_3 vdd dp3 vss sg13_lv_nmos w=1u l=0.13u   ; always on, true rail
+xt3p d2_3 vss dp3 vdd sg13_lv_pmos w=2u l=0.13u
+xn2n dn2 d2_2 vss vss sg13_lv_nmos w=1u l=0.13u
+xn2p dn2 d2_2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xt2n d2_2 vdd dp2 vss sg13_lv_nmos w=1u l=0.13u
+xt2p d2_2 vss dp2 vdd sg13_lv_pmos w=2u l=0.13u
+xn1n dn1 d2_1 vss vss sg13_lv_nmos w=1u l=0.13u
+xn1p dn1 d2_1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xt1n d2_1 vdd dp1 vss sg13_lv_nmos w=1u l=0.13u
+xt1p d2_1 vss dp1 vdd sg13_lv_pmos w=2u l=0.13u
+xn0n dn0 d2_0 vss vss sg13_lv_nmos w=1u l=0.13u
+xn0p dn0 d2_0 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xt0n d2_0 vdd dp0 vss sg13_lv_nmos w=1u l=0.13u
+xt0p d2_0 vss dp0 vdd sg13_lv_pmos w=2u l=0.13u
 
 * INTEGRATING CAPACITORS
 xcp cfn sp t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}

@@ -240,10 +240,14 @@ Review of the first cut
      - The model with each corner's block runs gave 64.55 dB at tt: falling data reaches DAC1's
        steering switches 92 ps after rising data, so every transition adds 1.3 to 2.7 fC, and the
        number of transitions follows the input.
-     - Not fixed yet. Attempt 1 (commit d322cd7, taken back) balanced the retiming latch's own
-       edges within 6 ps, but the steering gates then moved 44 ps earlier on falling data, the
-       charge's change with input level (1.85 fC from -0.4 to +0.4 FS) stayed, model.sndr_db read
-       64.47 dB at tt, and the long runs stopped at tt and in two more mismatch samples
-       (``doc/design_notes.md``). The steering must be timed alike for both signs where DAC1's
-       input inverter decides, and the level-dependent charge traced first.
-     - Row model_sndr with the block runs at every corner (pending).
+     - Attempt 1 (commit d322cd7, taken back) balanced the retiming latch's own edges within 6 ps,
+       but the steering gates then moved 44 ps earlier on falling data, model.sndr_db read
+       64.47 dB at tt, and the long runs stopped at tt and in two more mismatch samples. Attempt
+       2: a second retiming latch passes Q1's complement and DAC1's NOR pair takes each rail
+       through its own inverter, so both pulse signs have the same length whatever the latches'
+       edges; the y1 pin has its own buffer. The common charge fell from +1.3 to +2.7 fC to -0.45
+       to +0.79 fC at tt, and model.sndr_db read 71.30, 63.07 and 62.47 dB at tt, ss_cold and
+       ff_hot on the extracted stage one (outside CI). The part that follows the input level is
+       left, and its source is not found (design notes, DAC).
+     - Rows model_sndr, model_sndr_gain60 and model_overload with the block runs at every corner;
+       dac_edge_skew on the extracted stage one; test_mode_zero (C9).

@@ -268,18 +268,18 @@ for side, bottom_net in (("p", "sp"), ("n", "sn")):
         trim_n.append(("n", w, 0.15, ng, bottom_net, f"t{k}", f"{side}n{k}"))
         trim_n.append(("n", 0.5, 0.13, 1, "vss", f"{side}tb{k}", f"{side}n{k}"))
         trim_n.append(("n", 0.3, 0.13, 1, "vss", f"t{k}", f"{side}tb{k}"))
-# DAC1's logic sits between its two steering pairs. The true path (NOR g0 and its inverter) and the
-# complement path (NOR g1 and its transmission gate) are the same devices in the same order on both
-# sides of the inner inverter, in both rows, and each pair keeps its g0 switch first. dt and db, and
-# g0 and g1, then have tracks of equal length with drops in the same places.
+# DAC1's logic sits between its two steering pairs. The true path (NOR g0 and its inverter from d1b)
+# and the complement path (NOR g1 and its inverter from d1) are the same devices in the same order,
+# in both rows, and each pair keeps its g0 switch first. d1 and d1b, dt and db, and g0 and g1 then
+# have tracks of equal length with drops in the same places.
 TRUE_N = [("n", DAC["g0na"], 0.13, 1, "vss", "dt", "g0"), ("n", DAC["g0nb"], 0.13, 1, "vss", "g1", "g0"),
-          ("n", DAC["dtn"], 0.13, 1, "vss", "nd", "dt")]
+          ("n", DAC["dtn"], 0.13, 1, "vss", "d1b", "dt")]
 COMPLEMENT_N = [("n", DAC["g1na"], 0.13, 1, "vss", "dbar", "g1"), ("n", DAC["g1nb"], 0.13, 1, "vss", "g0", "g1"),
-                ("n", DAC["dbn"], 0.13, 1, "nd", "vdd", "dbar")]
+                ("n", DAC["dbn"], 0.13, 1, "vss", "d1", "dbar")]
 TRUE_P = [("p", DAC["g0pa"], 0.13, 1, "vdd", "dt", "g0p"), ("p", DAC["g0pb"], 0.13, 1, "g0p", "g1", "g0"),
-          ("p", DAC["dtp"], 0.13, 1, "vdd", "nd", "dt")]
+          ("p", DAC["dtp"], 0.13, 1, "vdd", "d1b", "dt")]
 COMPLEMENT_P = [("p", DAC["g1pa"], 0.13, 1, "vdd", "dbar", "g1p"), ("p", DAC["g1pb"], 0.13, 1, "g1p", "g0", "g1"),
-                ("p", DAC["dbp"], 0.13, 1, "nd", "vss", "dbar")]
+                ("p", DAC["dbp"], 0.13, 1, "vdd", "d1", "dbar")]
 nrow, x = row([
     ("ptap", "vss"),
     ("n", SWITCH_IN, 0.13, 4, "ap", "run", "sp"),
@@ -289,7 +289,7 @@ nrow, x = row([
     ("ptap", "vss"),
 ], X0, y_n)
 x_logic = snap(x, 0.01)
-logic_n, x = row([*TRUE_N, ("n", DAC["inn"], 0.13, 1, "vss", "d1", "nd"), *COMPLEMENT_N], x_logic, y_n)
+logic_n, x = row([*TRUE_N, *COMPLEMENT_N], x_logic, y_n)
 nrow += logic_n
 placed, x_end = row([
     ("ptap", "vss"),
@@ -310,7 +310,7 @@ n_top = max(one.get("top", 0) for one in nrow)
 # dt and db each run beside a static track and, one empty track away, their own NOR output, so both
 # see the same neighbours. The empty tracks keep the Miller coupling between g0 and g1 and from each
 # NOR input to its output low.
-A_NETS = ["sp", "sn", "run", "tst", "test", "d1", "nd", "g0p", "vdd", "dt", None, "g0", None, "g1", None, "dbar", "vss",
+A_NETS = ["sp", "sn", "run", "tst", "test", "d1", "d1b", "g0p", "vdd", "dt", None, "g0", None, "g1", None, "dbar", "vss",
           "g1p",
           *(f"t{k}" for k in range(4)), *(f"pn{k}" for k in range(4)), *(f"nn{k}" for k in range(4)),
           *(f"ptb{k}" for k in range(4)), *(f"ntb{k}" for k in range(4)), "rp", "rn"]
@@ -331,7 +331,7 @@ prow, x = row([
     ("ntap", "vdd"),
 ], X0, y_p)
 assert x <= x_logic, "the PMOS row's head reaches the DAC1 logic"
-logic_p, x = row([*TRUE_P, ("p", DAC["inp"], 0.13, 1, "vdd", "d1", "nd"), *COMPLEMENT_P], x_logic, y_p)
+logic_p, x = row([*TRUE_P, *COMPLEMENT_P], x_logic, y_p)
 prow += logic_p
 # Single-finger devices take the same pitch whatever their width, so the two groups line up.
 assert all(abs(n["gate"][0] - p["gate"][0]) < 0.01 for n, p in zip(logic_n, logic_p)), "DAC1 logic rows out of line"
@@ -539,7 +539,7 @@ for gap, net in zip(gaps, [f"{side}n{k}" for side in "pn" for k in range(4)]):
 
 # PORTS
 PORTS = {"inp": links_high, "inn": links_high, "vref": links_low, "vss": links_low, "vdd": channel_a,
-         "test": channel_a, "d1": channel_a, "t3": channel_a, "t2": channel_a, "t1": channel_a, "t0": channel_a,
+         "test": channel_a, "d1": channel_a, "d1b": channel_a, "t3": channel_a, "t2": channel_a, "t1": channel_a, "t0": channel_a,
          "ib": channel_b, "outp": channel_b, "outn": channel_b, "cfp": channel_t, "cfn": channel_t}
 for net, channel in PORTS.items():
     low, high = channel.spans[net]

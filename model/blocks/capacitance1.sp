@@ -23,7 +23,7 @@ vt0 t0 0 0
 * sees it, switches and wiring included.
 vinp inp 0 0.3
 vinn inn 0 0.3
-xs1 inp inn vref 0 0 t3 t2 t1 t0 ib1 x1p x1n cfp cfn vdd 0 stage1
+xs1 inp inn vref 0 0 vdd t3 t2 t1 t0 ib1 x1p x1n cfp cfn vdd 0 stage1
 vgp xs1.sp 0 0.3
 vgn xs1.sn 0 0.3
 vcfp cfp 0 dc 0.6 ac 0.5 180

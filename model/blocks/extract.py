@@ -308,10 +308,10 @@ def cell_view(netlist_text, cell):
 
 def flash_ladder(folder):
     lines = [line for line in TOP_NETLIST.read_text().splitlines() if re.match(r"x(l|cr)\d+\s", line)]
-    if len(lines) != 9:
-        raise ExtractionError(f"found {len(lines)} of the flash ladder's 9 elements in {TOP_NETLIST}")
+    if len(lines) != 10:
+        raise ExtractionError(f"found {len(lines)} of the flash ladder's 10 elements in {TOP_NETLIST}")
     path = folder / "flash_ladder.sp"
-    path.write_text("\n".join([".subckt flash_ladder ref1 ref2 ref3 ref4 vdd vss", *lines,
+    path.write_text("\n".join([".subckt flash_ladder ref1 ref2 ref3 ref4 vref vdd vss", *lines,
                                ".ends flash_ladder", ""]))
     return path
 

@@ -46,7 +46,7 @@ efbp sp vinp fb 0 0.5
 efbn sn vinn fb 0 -0.5
 
 * FLASH AS IN THE MODULATOR
-xladder ref1 ref2 ref3 ref4 vdd 0 flash_ladder
+xladder ref1 ref2 ref3 ref4 vref vdd 0 flash_ladder
 xq23 x2p x2n ref4 ref1 clk_cmp q23 q23b vdd 0 strongarm
 xq22 x2p x2n ref3 ref2 clk_cmp q22 q22b vdd 0 strongarm
 xq21 x2p x2n ref2 ref3 clk_cmp q21 q21b vdd 0 strongarm

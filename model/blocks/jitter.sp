@@ -11,9 +11,11 @@ rclock clksrc clk 50
 
 * RETIMER WITH ITS LOADS
 * The clock held high for the operating points puts the first section's driver at vss.
-xret clk clk_cmp 0 0 0 0 0 y1 y23 y22 y21 y20 vdd 0 retimer
+xret clk clk_cmp 0 0 0 0 0 0 y1 y1r y1rb y23 y22 y21 y20 vdd 0 retimer
 cclk clk_cmp 0 75f   ; five comparators' clock gates and the route
-cy1 y1 0 20f         ; one DAC element input and its pin
+cy1 y1 0 20f         ; the pin and the logic input
+cy1r y1r 0 15f       ; DAC1's two rails
+cy1rb y1rb 0 15f
 cy23 y23 0 20f
 cy22 y22 0 20f
 cy21 y21 0 20f

@@ -24,7 +24,7 @@ vg0 vg0 0 0.3
 ib1 ib1 0 10u
 rsp sp pinp 50
 rsn sn pinn 50
-xs1 pinp pinn vref 0 vdd vdd 0 0 0 ib1 outp outn cfp cfn vdd 0 stage1
+xs1 pinp pinn vref 0 vdd 0 vdd 0 0 0 ib1 outp outn cfp cfn vdd 0 stage1
 vinjp cfp outp dc 0 ac 0
 vinjn cfn outn dc 0 ac 0
 iinjp 0 cfp dc 0 ac 0
@@ -47,7 +47,7 @@ efbn sn vinn fb 0 -0.5
 ib1g ib1g 0 10u
 rspg spg pinpg 50
 rsng sng pinng 50
-xs1g pinpg pinng vref 0 vdd vdd 0 0 0 ib1g outpg outng outpg outng vdd 0 stage1
+xs1g pinpg pinng vref 0 vdd 0 vdd 0 0 0 ib1g outpg outng outpg outng vdd 0 stage1
 xq1g outpg outng vref vref 0 q1g qb1g vdd 0 strongarm
 xr12pg outpg vg0 0 rppd w=1u l={r12_l}
 xr12ng outng vg0 0 rppd w=1u l={r12_l}

@@ -18,7 +18,8 @@ ib2 ib2 0 0
 vin1p in1p 0 0.3
 vin1n in1n 0 0.3
 vd1 d1 0 0
-xs1 in1p in1n vref 0 d1 vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
+ed1b d1b 0 vdd d1 1   ; the complement rail
+xs1 in1p in1n vref 0 d1 d1b vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
 vg1p xs1.sp 0 0.3
 vg1n xs1.sn 0 0.3
 

@@ -37,11 +37,11 @@ rsn sn pinn 50
 * Zero-volt sources between the amplifier outputs and the capacitor plates read the current into
 * each integrating capacitor.
 ib1 ib1 0 10u
-xs1 pinp pinn vref 0 y1 vdd 0 0 0 ib1 x1p x1n cfp cfn vdd 0 stage1
+xs1 pinp pinn vref 0 y1 y1b vdd 0 0 0 ib1 x1p x1n cfp cfn vdd 0 stage1
 vcp cfp x1p 0
 vcn cfn x1n 0
 xq1 x1p x1n vref vref clk_cmp q1 q1b vdd 0 strongarm
-xret clk clk_cmp q1 q23 q22 q21 q20 y1 y23 y22 y21 y20 vdd 0 retimer
+xret clk clk_cmp q1 q1b q23 q22 q21 q20 y1pin y1 y1b y23 y22 y21 y20 vdd 0 retimer
 
 * LOADS
 * Stage two's loop holds its virtual grounds at 0.3 V, so x1 sees R12 into 0.3 V. The flash
@@ -55,8 +55,10 @@ xq20 fp fn vref vref clk_cmp q20 q20b vdd 0 strongarm
 vfp fp 0 0.65
 vfn fn 0 0.55
 xwclk clk_cmp 0 cparasitic c=15f   ; the top level's route estimates
-xwy1 y1 0 cparasitic c=15f
-cy1 y1 0 5f   ; cancellation logic input
+xwy1 y1pin 0 cparasitic c=15f
+cy1 y1pin 0 5f   ; cancellation logic input
+xwy1r y1 0 cparasitic c=10f    ; retimer to DAC1, both rails
+xwy1rb y1b 0 cparasitic c=10f
 
 * DC PATH THROUGH R1
 * It sets x1 near zero at the operating point and then holds its correction, because the inductor
@@ -66,7 +68,7 @@ lfb fs fb 1e9
 rfb fb 0 1
 efbp sp vinp fb 0 0.5
 efbn sn vinn fb 0 -0.5
-.ic v(y1)=0
+.ic v(y1)=0 v(y1b)={vdd}
 
 * STEP CONTROL
 * Gear integration, because the trapezoidal rule rings on the latch and steering-gate nodes.

@@ -32,13 +32,13 @@ nets.
 | --- | --- | --- |
 | ota | inp inn outp outn vocm ibias vdd vss | two-stage Miller OTA, PMOS input, continuous-time CMFB |
 | cap_trim | top bot t3 t2 t1 t0 vdd vss | C_mid (0.745 + 0.034 code), series switch at the virtual ground, shunt when off |
-| dac_switch | d a b outp outn vdd vss | one NRZ element's steering switches, break before make, resistors outside |
+| dac_switch | d dn a b outp outn vdd vss | one NRZ element's steering switches, break before make from a complementary pair of inputs, resistors outside |
 | strongarm | inp inn refp refn clk q qb vdd vss | StrongARM with signal and reference pairs, SR latch |
-| retimer | clk clk_cmp d1 d2_3..d2_0 y1 y2_3..y2_0 vdd vss | clock buffer, RC delay line, five retiming latches |
+| retimer | clk clk_cmp d1 d1b d2_3..d2_0 y1 y1r y1rb y2_3..y2_0 vdd vss | clock buffer, RC delay line, six retiming latches (Q1's decision and its complement for DAC1), the y1 pin's buffer |
 | bias | ib1 ib2 vdd vss | beta multiplier with level-sensing start-up, 10 uA sinks |
 | test_switch | test vref vcm ap an gp gn run vdd vss | vref/2 divider, the replica pair's gates, series NMOS control |
-| stage1 | inp inn vref test d1 t3..t0 ib outp outn cfp cfn vdd vss | the drawn core: R1, Rd1 and the replica as strings of one rppd unit, series NMOS, test switch, Roff, DAC1, two trim arrays, OTA1 |
-| stage2 | inp inn vref d2_3..d2_0 t3..t0 ib outp outn cfp cfn vdd vss | R12, Rcm, four DAC2 elements, two trim arrays, OTA2 |
+| stage1 | inp inn vref test d1 d1b t3..t0 ib outp outn cfp cfn vdd vss | the drawn core: R1, Rd1 and the replica as strings of one rppd unit, series NMOS, test switch, Roff, DAC1, two trim arrays, OTA1 |
+| stage2 | inp inn vref d2_3..d2_0 t3..t0 ib outp outn cfp cfn vdd vss | R12, Rcm, four DAC2 elements with their input pairs, two trim arrays, OTA2 |
 | hebquill | vinp vinn vref clk test trim1_3..0 trim2_3..0 y1 y2_3..0 vdd vss | the analog top |
 
 The stages bring their integrating capacitors' output plates out as cfp and cfn, which the top ties

@@ -62,10 +62,17 @@ showed them.
 - **Kit inverters on slow ramps took 0.8 to 1.2 ns at ss_cold.** At 1.08 V and -40 C the thresholds
   leave almost no overlap. Own receivers with 0.5 um channels brought the ss/ff delay ratio from 1.82
   to 1.54.
-- **The thresholds of a ladder about vdd/2 move at the supply corners.** The signal pair sits at the
-  0.6 V output common mode and the reference pair at vdd/2, and their gains differ with the gap, so
-  the outer thresholds moved by about 25% in the first quantizer runs. A threshold error only reshapes
-  stage two's quantization error, which the cancellation removes, so the ladder stays for now.
+- **The thresholds of a ladder about vdd/2 moved at the supply corners.** The signal pair sits at
+  the 0.6 V output common mode and the reference pair sat at vdd/2, and their gains differ with the
+  gap, so the flash decided at 0.50 to 0.64 of its taps at ss_cold and 1.41 to 1.52 at ff_hot (model
+  block runs in the CI check of commit a7f8da7), and flash_decisions missed at both. The ladder's
+  middle is now tied to vref. On the first try with the same tap fractions the flash block decided
+  at about 0.76, 0.70 and 0.80 of the taps at tt, ss_cold and ff_hot: during the decision the
+  comparators' kickback pulls the taps' common mode down by about 100 mV (0.15 pF on each tap),
+  while stage two holds x2, and with the old ladder the taps had also been pumped 55 mV up before
+  each edge. The taps are now 1.32 times the thresholds wanted, and the flash block run put the
+  decisions at 0.91 to 1.04 of them at tt, 0.84 to 0.98 at ss_cold and 0.96 to 1.12 at ff_hot
+  (outside CI).
 - **Balancing the retiming latch did not balance DAC1 (attempt 1 on the edge charge).** The model's
   block runs showed falling data reaching DAC1's steering switches 92 ps after rising data at tt
   (164 ps at ss_cold, 57 ps at ff_hot), and a bench of the retimer alone (schematic, 30 fF on each
@@ -96,6 +103,30 @@ showed them.
   lengthened by that skew, an error that follows the transition density. The true input now passes an
   always-on transmission gate sized to match the inverter, and dac_edge reads 3 to 7 ps of skew at the
   three corners (schematic). A row now holds the skew within 10 ps.
+- **DAC1 now takes both rails of Q1's decision (attempt 2 on the edge charge).** A second retiming
+  latch passes Q1's complement, and DAC1's NOR pair takes each input through an inverter of its own
+  from one rail, so a move to +1 and a move to -1 are mirror images: whatever the latches' rise and
+  fall times, both pulse signs have the same length, and the charge left at the virtual grounds
+  changes sign with the direction of the move. The y1 pin gets a buffer, with an equal one on the
+  complement, so the load of the cancellation logic stays out of DAC1's timing. Stage two's bits
+  stay single-ended; each DAC2 element makes its pair locally with an inverter and an always-on
+  transmission gate, as the old DAC did inside the cell. The model's block runs on the schematic
+  stage one gave 74.65 dB at tt (`signoff sim` of the model at tt, outside CI), and on the extracted
+  stage one 71.30, 63.07 and 62.47 dB at tt, ss_cold and ff_hot, against 64.55, 62.29 and 61.56 dB.
+  The charge common to both directions went from +1.30, +2.11, +2.66 fC at -0.4, 0, +0.4 FS to
+  -0.45, +0.25, +0.79 fC at tt (extracted). The test-mode run at tt (`signoff sim`, extracted stage
+  one, before the dt inverter below was widened, outside CI) read +0.063 %FS at zero against -0.173
+  %FS in CI before, so the modulator's own offset of C9 was this charge.
+- **The drawn DAC1 skewed by 15 ps at ss_cold.** On the extracted stage one dac_edge read -15.0 ps at
+  ss_cold, -8.7 ps at tt and -5.6 ps at ff_hot, where the schematic read -2 ps: dt carries 15.1 fF
+  of wire and dbar 12.8 fF. The dt inverter is 15% wider, and dac_edge reads -5.4 to -1.5 ps over
+  the nine corners and temperatures (extracted, outside CI).
+- **Part of the edge charge follows the input level.** With the level-dependent part of the table
+  removed, the model gives 75.7, 73.6 and 75.1 dB at tt, ss_cold and ff_hot, and with the table's
+  mean alone 75.9, 73.3 and 74.1 dB, so what is left of the distortion is the part that moves with
+  level. A stage1_loop run with 40 measured clocks per level instead of 12 (outside CI) read
+  -1.03, +0.12, +1.03 fC at tt and -0.88, +0.09, +0.57 fC at ss_cold, the same in both halves of
+  each level, so it is not the spread of a few transitions. Its source is not found yet.
 
 ## Whole-modulator run time
 
@@ -408,21 +439,22 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
 | jitter of the retimed edge (estimate) | 1.46 ps | 1.49 ps | 1.48 ps |
 | flash thresholds | -204, -67, +69, +206 mV | -103, -28, +36, +101 mV | -313, -97, +98, +311 mV |
 
-- **The flash thresholds follow the ladder's common mode.** With x2 ramped through stage two into
-  the real ladder, the thresholds were about 40% narrower than their taps at ss_cold and 40 to 50%
-  wider at ff_hot, where the outer ones sit at 1.24 DAC2 units, because the reference pair sits at
-  vdd/2 and the signal pair at 0.6 V. A single comparator with ideal references gave 0.110 V with
-  the references centred at vdd/2 and 0.204 V centred at vref, at ss_cold. The quantizer bench
-  centres its references on vref, so it cannot see this.
+- **The flash thresholds followed the ladder's common mode.** With x2 ramped through stage two into
+  the ladder about vdd/2, the thresholds were about 40% narrower than their taps at ss_cold and 40
+  to 50% wider at ff_hot, where the outer ones sit at 1.24 DAC2 units, because the reference pair
+  sits at vdd/2 and the signal pair at 0.6 V. A single comparator with ideal references gave 0.110 V
+  with the references centred at vdd/2 and 0.204 V centred at vref, at ss_cold. The quantizer bench
+  centres its references on vref, so it cannot see this. The ladder is now centred on vref (see
+  Quantizer and retiming).
 - **OTA1's input capacitance is close to C1.** The virtual ground holds about 3.7 pF, so the loop
   crossing is near half the amplifier's own unity gain, and it moves from 38.7 to 52.4 MHz between
   codes 0 and 15. The model takes the crossing at code 8 for its bandwidth, and leaves out of the
   edge-charge table the charge that this capacitance holds between DAC1 levels, which the
   bandwidth already carries.
-- **DAC1 moves later on a fall than on a rise.** From the sampling edge through Q1 and the retimer,
-  falling data reached the steering switches 92 ps later than rising data at tt (164 ps at
-  ss_cold, 57 ps at ff_hot), which lengthens every +1 pulse by 1.5 to 3 fC. The dac_edge_skew row
-  measures from the DAC's own data input (3 to 7 ps), so no row holds this skew yet.
+- **DAC1 moved later on a fall than on a rise.** With one rail from Q1 through the retimer, falling
+  data reached the steering switches 92 ps later than rising data at tt (164 ps at ss_cold, 57 ps at
+  ff_hot), which lengthens every +1 pulse by 1.5 to 3 fC. The dac_edge_skew row measured from the
+  DAC's own data input (3 to 7 ps), so no row held this skew. DAC1 now takes both rails (see DAC).
 - **Mismatch samples are drawn per run.** The kit draws each device's mismatch in netlist order, so
   each block run of one sample and the modulator run of that sample see different draws.
 - **DAC1's edge charge costs about 7 dB.** With the block runs at tt the model gave 64.55 dB at
@@ -432,4 +464,5 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   reaches the steering switches 92 ps after rising data. An NRZ pulse that is longer for one sign
   adds an error at every transition, and the number of transitions follows the input, so the
   error is a distortion and not an offset. The path from Q1 through the retimer to the switches
-  must be balanced, or the DAC pulse timed by one clock edge for both signs.
+  must be balanced, or the DAC pulse timed by one clock edge for both signs. DAC1 now takes both
+  rails of the decision, so both pulse signs have the same length (see DAC).
