@@ -167,7 +167,12 @@ Review of the first cut
        which ends the ringing, but runs still stop: in the CI check of commit 3626df3 the ss_cold
        modulator run at 3.688 us and mismatch sample 4 at 8.219 us (node clk, while the
        comparators regenerate) and the ff_hot test-mode run at 4.568 us (node vinp), so C1 stays
-       open. The cut-down runs and their results are in ``doc/design_notes.md``.
+       open. In the CI check of commit a57b329 four runs stopped; the ss_cold test-mode run stops
+       0.22 us in, and with every node saved it shows Q1 left metastable, then integrated with
+       steps longer than its regeneration time constant, so the difference on its latch nodes
+       changed sign at every step until Newton failed. The latch nodes' charges fall under the
+       charge tolerance of the truncation test, so the step control does not see them. The
+       cut-down runs and their results are in ``doc/design_notes.md``.
      - Not met yet. Every long run that stops stands in ``signoff/pending`` with its stop;
        ``make robustness`` (ten more mismatch draws, two other step ceilings) has not been run.
    * - C2

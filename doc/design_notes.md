@@ -373,6 +373,44 @@ finger-merged extraction, the other blocks schematic) both completed. Neither st
 - **Each long run costs about 430,000 Newton iterations**, almost three times the 150,000 of the
   plan, and about 45 CPU-minutes on this machine while shared.
 
+## Long runs with the two-rail DAC1
+
+CI check of commit a57b329 (`.ci/run` on a clean clone; Gear at a 0.25 ns ceiling, stage one
+extracted and finger-merged):
+
+| Run | DC error at -0.4, 0, +0.4 FS or test, near FS | Other figures | Iterations |
+| --- | --- | --- | --- |
+| modulator tt | +0.228, +0.023, -0.133 %FS | flash errors 0, rails 18.8 mV, 1.005 mW | 442,810 |
+| modulator ss_cold | stopped at 4.532 us | | |
+| modulator ff_hot | stopped at 0.975 us | | |
+| samples 1, 2, 4, 5 | 0.152, 0.389, 0.320, 0.117 %FS worst | rails 18.3 to 20.2 mV, flash errors 16 in sample 1 | 441,355 to 447,147 |
+| sample 3 | stopped at 7.945 us | | |
+| test mode tt | +0.029, -0.265 %FS | x2 0.203 V near FS, rails 18.9 mV | 304,311 |
+| test mode ff_hot | +0.025, -0.238 %FS | x2 0.276 V near FS, rails 13.3 mV | 310,182 |
+| test mode ss_cold | stopped at 0.220 us | | |
+
+- **The DC error is now a gain error.** At tt the three levels read +0.228, +0.023 and -0.133 %FS,
+  -0.45 %FS per FS of slope with 0.02 to 0.05 %FS of offset, where commit a7f8da7 read -0.017,
+  -0.193 and -0.353 %FS: the offset was the mean edge charge, and the slope was there before.
+- **The stops moved again.** Four of the eleven runs stopped: the ss_cold modulator run again (at
+  4.532 us instead of 3.688 us), and three runs that had finished before (the ff_hot modulator run,
+  mismatch sample 3 and the ss_cold test-mode run). Sample 4 and the ff_hot test-mode run, which had
+  stopped, finished. The circuit change moved every trajectory.
+- **The ss_cold test-mode stop is a comparator left metastable (C1).** It stops 0.22 us into the run,
+  1.7 ns after a clock edge, so it was cut down and rerun with every node saved (`ngspice` on the CI
+  deck with `.save all`, outside CI; the same stop at 2.20436e-07 s). x1 is near zero just after the
+  supply ramp, so Q1's latch nodes hung at 0.52 to 0.53 V for about 0.5 ns while the step grew back
+  to 0.1 to 0.25 ns, against a regeneration time constant of about 150 ps at ss_cold. When the latch
+  left the balance, successive points read 0.507/0.545, 0.631/0.426 and 0.297/0.764 V on its two
+  nodes: the difference changed sign at every step. That is the implicit integrator on a growing
+  mode with a step longer than its time constant, where each step multiplies the difference by
+  1/(1 - h/tau), a negative number; the real latch only grows. The next step then found no Newton
+  solution at any size. The node named, clk, is not where the fault is. Neither the truncation
+  test nor the 0.25 ns ceiling stops this: the latch nodes hold a few fF, so their charge errors
+  fall under ngspice's charge tolerance (chgtol 1e-14 C), and trtol 7 loosens the test further.
+  The cure belongs in the step control for the latch nodes; runs of the same deck with a lower
+  chgtol or with trtol 1 are recorded below.
+
 ## Loop and synthesis
 
 - **The FIR cancellation can't follow a leaky integrator.** With the OTAs' finite DC gain in the
