@@ -203,7 +203,7 @@ Parts of the design that are not finished stand in the same list:
 
 - fault_model: the planted circuit fault that must move a figure of the model
 - stage2_overload: the model sweep from -6 to 0 dBFS and the 1.2 FS burst are built (model/bench.py at the design values); the model has no OTA output limit, so its burst recovery is for unclipped integrators and has no row; the transistor segment at +0.95 FS is built (test_mode rows stage2_near_fs_swing and stage2_near_fs_flash)
-- crossed_corners: make crossed ran once before the CMFB mend (doc/design_notes.md); ota1_cm_pm now reads 61.0 and 61.4 deg at the two cold crossed corners in single ota1_loop runs, the bias start-up stop at fast passives, -40 C is mended in the bench, and the whole crossed set was not run again on this tree; nor on the two-rail DAC1 and the vref-centred ladder
+- crossed_corners: make crossed ran on commit a57b329 (outside CI; design notes, Crossed corners): every block row met at the crossed corners and at sf and fs except ota2_loop at fast passives, -40 C, where the bench found no operating point (gmin and source stepping fail, and the transient fallback stops at node ib0 with KLU); the corners are not closed while long runs stop (C1)
 - ci_cpu_budget: CI used 563.8 CPU-minutes in 84 minutes on 8 cores against the budget of 170 CPU-minutes (.ci/run on a clean clone of commit a57b329, with five other single-threaded ngspice runs on the machine for its last 25 minutes; 512.5 CPU-minutes for commit a7f8da7 alone); the eleven long runs take most of them, each 303,000 to 447,000 Newton iterations against the plan's 150,000 (design review C5)
 
 ## Curves

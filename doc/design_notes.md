@@ -291,10 +291,33 @@ showed them.
 (`signoff/crossed/crossed.toml`): slow transistors with fast passives at 1.08 V and -40 C, fast
 transistors with slow passives at 1.08 V and 105 C, fast passives on typical transistors at 1.2 V
 and -40 C, and sf and fs transistors for the comparators and the DAC switch. Each short bench also
-runs at -40, 27 and 105 C where its row asks. The table is from one run on this tree, with stage
-one extracted.
+runs at -40, 27 and 105 C where its row asks, with stage one extracted. The first table is from
+the run on commit a57b329 (the two-rail DAC1, the vref-centred ladder and the CMFB mend of C10,
+outside CI, with the same benches and corners at `-j 3`); the second is the first run, before the
+CMFB mend, which the notes after it discuss.
 
-| Row | Limit | Worst | Where | Result |
+| Row | Limit | Worst on a57b329 | Where | Result |
+| --- | --- | --- | --- | --- |
+| ota1_gain | at least 60 dB | 69.21 dB | slow with fast passives, 105 C | met |
+| ota1_pm | at least 55 deg | 66.68 deg | fast passives cold, 105 C | met |
+| ota1_cm_pm | at least 55 deg | 61.01 deg | fast passives cold, -40 C | met |
+| ota2_gain, ota2_pm, ota2_cm_pm | 60 dB, 55 deg, 55 deg | 70.89 dB, 84.48 deg, 58.14 deg in 8 of 9 runs | slow with fast passives at 105 C; fast passives cold at 105 C; slow with fast passives at -40 C | met in 8 runs; not measured at fast passives cold, -40 C |
+| noise1 (estimate) | at most 40 uV | 29.59 uV | fast with slow passives, 105 C | met |
+| quantizer | at most 4 ns | 1.337 ns | slow with fast passives, -40 C | met |
+| quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
+| bias_startup | at most 2 us | 0.960 us | fast with slow passives, 105 C | met |
+| dac_break_before_make | at least 0 ps | 52.84 ps | sf, 105 C | met |
+| dac_edge_skew | within 10 ps | -5.41 ps | slow with fast passives, -40 C | met |
+| fs_headroom | at least 0 % | 2.68 % | slow with fast passives | met |
+
+- **ota2_loop found no operating point at fast passives, -40 C.** Dynamic and true gmin stepping and
+  source stepping all failed, and the transient fallback stopped at node ib0 with KLU. The same deck
+  with sparse 1.3, or on KLU with the stage two and DAC element of commit 13d40d7, also failed the
+  stepping methods but found the point through the transient fallback, so the bench's operating
+  point is marginal at that corner whichever stage two it holds, and the two-rail inputs tipped
+  it. Not mended yet; listed under crossed_corners.
+
+| Row | Limit | Worst, first run | Where | Result |
 | --- | --- | --- | --- | --- |
 | ota1_gain | at least 60 dB | 69.21 dB | slow with fast passives, 105 C | met |
 | ota1_pm | at least 55 deg | 69.22 deg | fast passives cold, 105 C | met |
