@@ -185,12 +185,12 @@ The rows marked pending stand in the pending list with these reasons:
 - `mod_dc_mismatch`: mismatch sample 3 stops with "timestep too small" at 7.945 us (trouble at node vinp; design review C1); the other four samples read 0.15 to 0.39 %FS
 - `model_agree`: the modulator bench does not yet run the model with the same corner's block parameters, so it prints no agree_pct
 - `model_sndr`: 71.20, 62.65 and 62.76 dB at tt, ss_cold and ff_hot (model with each corner's block runs): with both DAC1 rails the common edge charge fell to -0.29, +0.42 and +0.98 fC at -0.4, 0 and +0.4 FS at tt, but the part that follows the input level (-1.19 to +0.61 fC at ss_cold, -1.45 to +2.11 fC at ff_hot) is left; without it the model gave 73.6 to 75.7 dB on the block runs of a check outside CI; its source is not found (design notes, DAC)
-- `test_mode_zero`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us, just after the supply ramp, with Q1 metastable (design review C1, design notes); +0.029 and +0.025 %FS at tt and ff_hot
-- `test_mode_recovery`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); -0.265 and -0.238 %FS at tt and ff_hot
-- `stage2_near_fs_swing`: 0.276 V at ff_hot against 0.25 V: the flash's outer thresholds sit at 1.12 of the wanted ones there (taps 1.32 times the thresholds against the comparators' kickback), so x2 goes further before the outer comparator trips; and the ss_cold test-mode run stops at 0.220 us (design review C1); 0.203 V at tt
-- `stage2_near_fs_flash`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); 0 at tt and ff_hot
-- `q1_sign_test_mode`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); 0 at tt and ff_hot
-- `retimed_rails_test_mode`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); 18.9 and 13.3 mV at tt and ff_hot
+- `test_mode_zero`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us, just after the supply ramp, with Q1 metastable (design review C1, design notes); +0.029 and +0.025 %FS at tt and ff_hot; the same deck with trtol 1 (outside CI) completed at ss_cold and read +0.024 %FS
+- `test_mode_recovery`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); -0.265 and -0.238 %FS at tt and ff_hot; -0.213 %FS in the trtol 1 run at ss_cold (outside CI)
+- `stage2_near_fs_swing`: 0.276 V at ff_hot against 0.25 V: the flash's outer thresholds sit at 1.12 of the wanted ones there (taps 1.32 times the thresholds against the comparators' kickback), so x2 goes further before the outer comparator trips; and the ss_cold test-mode run stops at 0.220 us (design review C1); 0.203 V at tt; 0.159 V in the trtol 1 run at ss_cold (outside CI)
+- `stage2_near_fs_flash`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); 0 at tt and ff_hot; the trtol 1 run at ss_cold (outside CI) counted 8, the flash thresholds sitting at 0.84 to 0.98 of the wanted ones there
+- `q1_sign_test_mode`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); 0 at tt and ff_hot; 0 in the trtol 1 run at ss_cold (outside CI)
+- `retimed_rails_test_mode`: the ss_cold test-mode run stops with "timestep too small" at 0.220 us (design review C1); 18.9 and 13.3 mV at tt and ff_hot; the trtol 1 run at ss_cold (outside CI) read 26.7 mV, the output stages' kick at the retiming edge
 - `q1_sign`: the ss_cold and ff_hot runs stop with "timestep too small" (4.532 and 0.975 us; design review C1); 0 at tt
 - `q1_sign_mismatch`: mismatch sample 3 stops with "timestep too small" at 7.945 us (design review C1); 0 in the other four samples
 - `flash_decisions`: the ss_cold and ff_hot runs stop with "timestep too small" (4.532 and 0.975 us; design review C1); 0 at tt with the ladder centred on vref (16 in mismatch sample 1, which no row holds)

@@ -431,8 +431,21 @@ extracted and finger-merged):
   solution at any size. The node named, clk, is not where the fault is. Neither the truncation
   test nor the 0.25 ns ceiling stops this: the latch nodes hold a few fF, so their charge errors
   fall under ngspice's charge tolerance (chgtol 1e-14 C), and trtol 7 loosens the test further.
-  The cure belongs in the step control for the latch nodes; runs of the same deck with a lower
-  chgtol or with trtol 1 are recorded below.
+  The cure belongs in the step control for the latch nodes. The same CI deck was run whole with
+  other step-control settings (ngspice, outside CI, the same cells):
+
+  | Setting | Result | Points, iterations | test, near FS | flash errors, rails |
+  | --- | --- | --- | --- | --- |
+  | trtol 7, 0.25 ns (CI) | stopped at 0.220 us | | | |
+  | trtol 1, 0.25 ns | completed | 143,663, 474,385 | +0.024, -0.213 %FS | 8, 26.7 mV |
+  | trtol 1, 1 ns | completed | 127,796, 462,924 | +0.033, -0.213 %FS | 10, 26.8 mV |
+
+  With trtol 1 the truncation test follows the latches, the run completes at both ceilings, and
+  the DC figures agree within 0.01 %FS between 0.25 and 1 ns. The cost is about half as much
+  again as CI's test-mode runs (304,311 iterations at tt), so trtol 1 alone does not fit the
+  budget either; runs with chgtol 1e-16 (0.25 and 1 ns) and 1e-17 (1 ns) had not finished when
+  these notes were written. The flash errors and the 26.7 mV on the rails at ss_cold are the
+  circuit's (flash thresholds at 0.84 to 0.98 of the wanted ones there; the output stages' kick).
 
 ## Loop and synthesis
 
