@@ -443,8 +443,8 @@ extracted and finger-merged):
   With trtol 1 the truncation test follows the latches, the run completes at both ceilings, and
   the DC figures agree within 0.01 %FS between 0.25 and 1 ns. The cost is about half as much
   again as CI's test-mode runs (304,311 iterations at tt), so trtol 1 alone does not fit the
-  budget either; runs with chgtol 1e-16 (0.25 and 1 ns) and 1e-17 (1 ns) had not finished when
-  these notes were written. The flash errors and the 26.7 mV on the rails at ss_cold are the
+  budget either; runs with chgtol 1e-16 (0.25 and 1 ns) and 1e-17 (1 ns) had used over 80
+  CPU-minutes each, more than the trtol 1 runs, without finishing when these notes were written. The flash errors and the 26.7 mV on the rails at ss_cold are the
   circuit's (flash thresholds at 0.84 to 0.98 of the wanted ones there; the output stages' kick).
 
 ## Loop and synthesis
