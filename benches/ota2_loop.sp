@@ -81,6 +81,15 @@ vrcmb rcmb 0 0.595
 * reads the same figures as sparse 1.3 within 0.001 dB and 0.004 degrees.
 .options klu
 
+* SHUNT ON EVERY NODE
+* Newton's method, gmin stepping and source stepping all fail to find this operating point from
+* zero volts, where the bias strings carry no current and the model's internal nodes float (KLU
+* reports their matrix singular), so it was found only by the transient fallback, and at fast
+* passives and -40 C not at all. A 1e11 ohm shunt from every node to ground, as on the long
+* benches, gives those nodes a path, and the fallback then finds the point at every locked and
+* crossed corner; the shunt is five orders above any resistance in the loops here.
+.options rshunt=1e11
+
 .control
 op
 
@@ -108,7 +117,7 @@ alter @vinn[acmag]=0
 * VOLTAGE INJECTION
 * Each run injects into the differential loop and the common-mode loop together. The operating point
 * is symmetric, so neither injection reaches the other loop's quantities, and two runs fewer are
-* needed, because ngspice finds this operating point only through its transient fallback.
+* needed, since each run finds its own operating point again.
 alter @vinjp0[acmag]=0.5
 alter @vinjn0[acmag]=0.5
 alter @vinjn0[acphase]=180

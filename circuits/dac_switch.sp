@@ -1,5 +1,5 @@
 * One NRZ feedback DAC element's steering switches, at the virtual grounds
-.subckt dac_switch d dn a b outp outn vdd vss sw=8u
+.subckt dac_switch d dn a b outp outn vdd vss sw=8u wdt=1u
 * d = 1 sends the source current at a into outn and draws the sink current at b out of outp.
 * dn is d's complement, from a path drawn like d's. The source resistor runs from vref to a and the
 * sink resistor from b to vss, outside the cell.
@@ -17,9 +17,10 @@ xsbn b g0 outn vss sg13_lv_nmos w={sw} l=0.13u ng=4
 * move to +1 and a move to -1 are mirror images of each other: whatever the rails' rise and fall
 * times, the +1 and -1 pulses have the same length, and the charge that the switching leaves at the
 * virtual grounds changes sign with the direction of the move, which the loop shapes out of band.
-* In the drawn stage one dt carries about 2.3 fF more wire than db, so its inverter is 15% wider.
-xdtn dt dn vss vss sg13_lv_nmos w=1.15u l=0.13u   ; dt = d, from the complement rail
-xdtp dt dn vdd vdd sg13_lv_pmos w=2.3u l=0.13u    ; twice the NMOS width for a trip point near vdd/2
+* wdt sets the dt inverter's NMOS width, so a drawn cell can match the two paths' wire loads; at
+* its default the two inverters are alike.
+xdtn dt dn vss vss sg13_lv_nmos w={wdt} l=0.13u   ; dt = d, from the complement rail
+xdtp dt dn vdd vdd sg13_lv_pmos w={2*wdt} l=0.13u ; twice the NMOS width for a trip point near vdd/2
 xdbn db d vss vss sg13_lv_nmos w=1u l=0.13u       ; db = !d, from the true rail
 xdbp db d vdd vdd sg13_lv_pmos w=2u l=0.13u
 

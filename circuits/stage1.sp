@@ -26,7 +26,7 @@ xroffn sn vss vss rppd w=1u l={roff_l}
 * FEEDBACK DAC
 xrdsrc vref da vss unit_string19   ; Rd1 = 0.95 R1, sources (vref - 0.3 V)/Rd1
 xrdsnk db vss vss unit_string19    ; sinks 0.3 V/Rd1, so the common mode nets to zero
-xdac d1 d1b da db sp sn vdd vss dac_switch sw={sw1_dac}
+xdac d1 d1b da db sp sn vdd vss dac_switch sw={sw1_dac} wdt=1.15u   ; drawn, dt carries 2.3 fF more wire than db
 
 * INTEGRATING CAPACITORS
 xcp cfn sp t3 t2 t1 t0 vdd vss cap_trim cmid={c1_mid}

@@ -28,22 +28,10 @@ xdac0 dp0 dn0 a0 b0 sp sn vdd vss dac_switch sw={sw2_dac}
 * complement through an inverter and the true rail through an always-on transmission gate of about
 * the inverter's delay. What skew is left lengthens DAC2 pulses of one sign, an error that reaches
 * the output through stage one's first-order noise transfer in the cancellation.
-xn3n dn3 d2_3 vss vss sg13_lv_nmos w=1u l=0.13u   ; complement, sized as a DAC input inverter
-xn3p dn3 d2_3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xt3n d2_3 vdd dp3 vss sg13_lv_nmos w=1u l=0.13u   ; always on, true rail
-xt3p d2_3 vss dp3 vdd sg13_lv_pmos w=2u l=0.13u
-xn2n dn2 d2_2 vss vss sg13_lv_nmos w=1u l=0.13u
-xn2p dn2 d2_2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xt2n d2_2 vdd dp2 vss sg13_lv_nmos w=1u l=0.13u
-xt2p d2_2 vss dp2 vdd sg13_lv_pmos w=2u l=0.13u
-xn1n dn1 d2_1 vss vss sg13_lv_nmos w=1u l=0.13u
-xn1p dn1 d2_1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xt1n d2_1 vdd dp1 vss sg13_lv_nmos w=1u l=0.13u
-xt1p d2_1 vss dp1 vdd sg13_lv_pmos w=2u l=0.13u
-xn0n dn0 d2_0 vss vss sg13_lv_nmos w=1u l=0.13u
-xn0p dn0 d2_0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xt0n d2_0 vdd dp0 vss sg13_lv_nmos w=1u l=0.13u
-xt0p d2_0 vss dp0 vdd sg13_lv_pmos w=2u l=0.13u
+xrail3 d2_3 dp3 dn3 vdd vss dac2_rails
+xrail2 d2_2 dp2 dn2 vdd vss dac2_rails
+xrail1 d2_1 dp1 dn1 vdd vss dac2_rails
+xrail0 d2_0 dp0 dn0 vdd vss dac2_rails
 
 * INTEGRATING CAPACITORS
 xcp cfn sp t3 t2 t1 t0 vdd vss cap_trim cmid={c2_mid}
@@ -71,3 +59,11 @@ xwb1 b1 vss cparasitic c=2f
 xwa0 a0 vss cparasitic c=2f
 xwb0 b0 vss cparasitic c=2f
 .ends stage2
+
+* One DAC2 element's rail pair from its single-ended bit
+.subckt dac2_rails d dp dn vdd vss
+xnn dn d vss vss sg13_lv_nmos w=1u l=0.13u   ; complement, sized as a DAC input inverter
+xnp dn d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xtn d vdd dp vss sg13_lv_nmos w=1u l=0.13u   ; always on, true rail
+xtp d vss dp vdd sg13_lv_pmos w=2u l=0.13u
+.ends dac2_rails

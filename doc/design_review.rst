@@ -172,7 +172,12 @@ Review of the first cut
        steps longer than its regeneration time constant, so the difference on its latch nodes
        changed sign at every step until Newton failed. The latch nodes' charges fall under the
        charge tolerance of the truncation test, so the step control does not see them. The
-       cut-down runs and their results are in ``doc/design_notes.md``.
+       other three stops fall in the second delay-line receiver's transition at the retiming
+       edge (ff_hot, mismatch sample 3) and in the comparators' regeneration (ss_cold). There
+       Newton's method fails from the last accepted point at every step size: with itl4 at 50
+       or 300 the ff_hot run takes the same points and stops at the same time. trtol 1 and KLU
+       each moved the stops without ending them and cost 1.5 to 2 times the iterations. The
+       runs and their results are in ``doc/design_notes.md``.
      - Not met yet. Every long run that stops stands in ``signoff/pending`` with its stop;
        ``make robustness`` (ten more mismatch draws, two other step ceilings) has not been run.
    * - C2

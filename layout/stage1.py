@@ -35,9 +35,12 @@ with open(os.path.join(ROOT, "circuits", "ota.sp")) as deck:
     header = next(line for line in deck if line.lower().startswith(".subckt ota "))
 OTA = {key: float(number) for key, number in re.findall(r"(\w+)=([\d.]+)u", header)}
 
-# Non-overlap logic sizes, by instance name
+# Non-overlap logic sizes, by instance name; the dt inverter takes stage one's wdt
 with open(os.path.join(ROOT, "circuits", "dac_switch.sp")) as deck:
     DAC = {found[1]: float(found[2]) for found in re.finditer(r"^x(\w+) .* w=([\d.]+)u", deck.read(), re.M)}
+with open(os.path.join(ROOT, "circuits", "stage1.sp")) as deck:
+    DAC["dtn"] = float(re.search(r"^xdac .* wdt=([\d.]+)u", deck.read(), re.M)[1])
+DAC["dtp"] = 2 * DAC["dtn"]
 
 # LAYERS
 ly = db.Layout()

@@ -301,7 +301,7 @@ CMFB mend, which the notes after it discuss.
 | ota1_gain | at least 60 dB | 69.21 dB | slow with fast passives, 105 C | met |
 | ota1_pm | at least 55 deg | 66.68 deg | fast passives cold, 105 C | met |
 | ota1_cm_pm | at least 55 deg | 61.01 deg | fast passives cold, -40 C | met |
-| ota2_gain, ota2_pm, ota2_cm_pm | 60 dB, 55 deg, 55 deg | 70.89 dB, 84.48 deg, 58.14 deg in 8 of 9 runs | slow with fast passives at 105 C; fast passives cold at 105 C; slow with fast passives at -40 C | met in 8 runs; not measured at fast passives cold, -40 C |
+| ota2_gain, ota2_pm, ota2_cm_pm | 60 dB, 55 deg, 55 deg | 70.89 dB, 84.48 deg, 58.14 deg | slow with fast passives at 105 C; fast passives cold at 105 C; slow with fast passives at -40 C | met in all nine runs with the bench's node shunt below (8 of 9 before) |
 | noise1 (estimate) | at most 40 uV | 29.59 uV | fast with slow passives, 105 C | met |
 | quantizer | at most 4 ns | 1.337 ns | slow with fast passives, -40 C | met |
 | quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
@@ -315,7 +315,13 @@ CMFB mend, which the notes after it discuss.
   with sparse 1.3, or on KLU with the stage two and DAC element of commit 13d40d7, also failed the
   stepping methods but found the point through the transient fallback, so the bench's operating
   point is marginal at that corner whichever stage two it holds, and the two-rail inputs tipped
-  it. Not mended yet; listed under crossed_corners.
+  it. KLU reported the matrix singular at the models' internal nodes (a PSP noise node, a
+  resistor's inner node in OTA2's bias string), which float while the bias strings carry no
+  current. The bench now puts a 1e11 ohm shunt on every node, as the long benches do, and the
+  fallback then finds the point: `signoff sim` of ota2_loop met every row at all nine crossed runs
+  (worst 70.89 dB, 84.48 deg, 58.14 deg CM) and at the nine locked ones (worst gain 72.85 dB at
+  ss_cold, 105 C, as in CI before the shunt). A starting point by .nodeset was tried first: it
+  passed at fast passives and -40 C but lost the point at tt, 27 C.
 
 | Row | Limit | Worst, first run | Where | Result |
 | --- | --- | --- | --- | --- |
@@ -444,8 +450,53 @@ extracted and finger-merged):
   the DC figures agree within 0.01 %FS between 0.25 and 1 ns. The cost is about half as much
   again as CI's test-mode runs (304,311 iterations at tt), so trtol 1 alone does not fit the
   budget either; runs with chgtol 1e-16 (0.25 and 1 ns) and 1e-17 (1 ns) had used over 80
-  CPU-minutes each, more than the trtol 1 runs, without finishing when these notes were written. The flash errors and the 26.7 mV on the rails at ss_cold are the
-  circuit's (flash thresholds at 0.84 to 0.98 of the wanted ones there; the output stages' kick).
+  CPU-minutes each, more than the trtol 1 runs, and were then stopped unfinished, so they gave no
+  figures. The flash errors and the 26.7 mV on the rails at ss_cold are the circuit's (flash
+  thresholds at 0.84 to 0.98 of the wanted ones there; the output stages' kick), though the rail
+  figure also grows with a finer step (next section).
+
+## Where the long runs stop
+
+The runs that stopped in the CI check of commit a57b329 were run again by hand from CI's own decks
+(ngspice, outside CI, one thread each, stage one extracted), first unchanged with every node
+saved, then with one setting changed at a time.
+
+| Run | Stop (CI deck, every node saved) | Phase after the rising clock edge | What moves there |
+| --- | --- | --- | --- |
+| modulator ff_hot | 0.974614 us, node clk | 5.86 ns | second delay-line receiver: r2 through its trip point, s4 from 1.17 to 0.81 V in two 0.25 ns steps, clk_late starting up |
+| mismatch sample 3 | 7.944790 us, node vinp | 7.29 ns | the same receiver: s4 from 0.50 to 0.39 V and clk_late from 0.29 to 0.64 V in 93 ps |
+| modulator ss_cold | 4.531827 us, node clk | 0.58 ns | all five comparators regenerating (input drains down to 0.1 V), steps of 50 to 70 ps |
+| test mode ss_cold | 0.220436 us, node clk | 1.7 ns | Q1 left metastable after the supply ramp (above) |
+
+Each stop reproduced to the same time point, so the runs are deterministic. In the three new ones
+no node alternated from point to point before the stop, unlike the test-mode case.
+
+| Change (outside CI) | ff_hot | sample 3 | ss_cold | test mode ss_cold | tt |
+| --- | --- | --- | --- | --- | --- |
+| itl4 50 and 300 instead of 10 | the same 6,757 points and the same stop | | | | |
+| trtol 1, 1 ns ceiling | stopped at 7.302 us (node test) | stopped at 13.756 us (1,145,938 iterations by then) | completed, 679,871 iterations | completed, 462,924 iterations (above) | completed, 701,753 iterations; test mode 479,796 |
+| KLU instead of sparse 1.3 | | | stopped at 10.970 us (545,960 iterations by then) | stopped at 4.844 us | |
+
+- **Newton's method fails from the last accepted point at every step size.** With itl4 at 50 or
+  300 the ff_hot run took the same 6,757 points with the same 886 rejections and stopped at the
+  same time; at 300 it spent 5,200 more iterations in the failed attempts, which cut the step by
+  eight each time down to 3e-22 s. No earlier point needed more than ten iterations, and a step of
+  a picosecond from an accepted state does not converge in 300, so the step control alone is not
+  the cause: a device whose current or charge is not smooth at that state, or a Jacobian that is
+  singular there, would do this, and which one is not found. The node that ngspice names is the
+  first node of the netlist that fails the convergence test, and the pins (clk, vinp, test) come
+  first and see every gate's charge current through 50 ohm, so the name points nowhere.
+- **Neither trtol 1 nor KLU is a cure.** Each moved the stops (ff_hot, sample 3 and both ss_cold
+  runs still stopped somewhere with one of them) and cost more: trtol 1 at a 1 ns ceiling took 1.5
+  to 1.6 times CI's iterations with a quarter of its points rejected, and KLU took about seven
+  iterations a point instead of 3.7. The long benches keep trtol 7, sparse 1.3 and 0.25 ns.
+- **The trtol 1 runs show what CI's step leaves out.** At tt the three DC errors read +0.193,
+  +0.029 and -0.118 %FS against CI's +0.228, +0.023 and -0.133 (within 0.035 %FS), but the
+  retimed bits went 24.4 mV beyond the rails against 18.8 mV, and in the test-mode run x2 reached
+  0.339 V per side seven clocks after the step from test mode to +0.95 FS (0.203 V in CI's run),
+  while stage one came out of the step with x1 at +0.57 V and all four DAC2 elements high for
+  eight clocks. The rail row and the near-FS swing row are not converged at CI's step, and the
+  swing row includes the step into the segment.
 
 ## Loop and synthesis
 
@@ -540,3 +591,28 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   error is a distortion and not an offset. The path from Q1 through the retimer to the switches
   must be balanced, or the DAC pulse timed by one clock edge for both signs. DAC1 now takes both
   rails of the decision, so both pulse signs have the same length (see DAC).
+- **The edge charge was not converged at trtol 7.** The stage-one loop run was repeated outside CI
+  with the block runs' decks of the CI check of commit a57b329, at trtol 1 and at reltol 1e-4
+  (ngspice by hand, extracted stage one). The common part at -0.4, 0 and +0.4 FS read:
+
+  | Setting | tt | ss_cold | ff_hot |
+  | --- | --- | --- | --- |
+  | trtol 7 (CI) | -0.29, +0.42, +0.98 fC | -1.19, +0.27, +0.61 fC | -1.45, +0.56, +2.11 fC |
+  | trtol 1 | -0.70, +0.28, +1.07 fC | -0.67, +0.16, +0.82 fC | -1.21, +0.51, +2.01 fC |
+  | reltol 1e-4 | -0.69, +0.27, +1.09 fC | -0.72, +0.18, +0.82 fC | -1.20, +0.50, +2.02 fC |
+
+  trtol 1 and reltol 1e-4 agree within 0.05 fC, where trtol 7 is off by up to 0.5 fC, so the deck
+  now runs at trtol 1 (about 1.6 times its time points). With the trtol 1 charges in the same
+  parameter files the model (`model/bench.py`, outside CI) gave 69.80, 70.61 and 64.09 dB at
+  -6 dBFS at tt, ss_cold and ff_hot (71.20, 62.65 and 62.76 dB in CI with trtol 7); with the edge
+  charge at zero it gave 75.18 dB at ss_cold. What is left follows the input level, about 2 fC
+  per FS at tt and ss_cold and 4 fC per FS at ff_hot.
+- **The edge-charge estimate is still weak.** Each level gives three or four transitions of each
+  direction, whose residuals spread by up to 5 fC, and they drift through a level (at ff_hot and
+  +0.4 FS the falls read 74.4, 75.2 and 75.9 fC). The clocks without a transition, whose mean is
+  taken off as the clock-edge kick, are not alike: at zero input they read +0.2 fC with the bit
+  held at +1 and +0.8 fC at -1 at tt (0.0 and 1.3 fC at ff_hot), and the first such clock after a
+  transition reads about 1 fC below the second, so part of a transition's charge spills into the
+  next clock. At +-0.4 FS only one sign of quiet clock occurs, so the kick taken off follows the
+  level, and that alone makes a charge that follows the level. The estimate needs more clocks per
+  level and a kick for each bit, with the spill counted in the transition; this is not built.
