@@ -102,8 +102,8 @@ its layout, so every bench that holds stage one simulates its extracted netlist 
 ## Results
 
 The table below and `doc/datasheet.md` are written by `make datasheet` from the sign-off output of
-one `.ci/run` on a clean clone of commit a57b329 (`build/signoff/hebquill`), which ended with
-SIGNOFF OPEN for hebquill and SIGNOFF PASS for stage one in 84 minutes and 563.8 CPU-minutes on
+one `.ci/run` on a clean clone of commit 8aef244 (`build/signoff/hebquill`), which ended with
+SIGNOFF OPEN for hebquill and SIGNOFF PASS for stage one in 97 minutes and 704.3 CPU-minutes on
 8 cores. Later commits change only the pending list and the documents. The datasheet prints every
 row at each corner with its margin and the run that made it, and each figure names its netlist:
 model, schematic, or stage one extracted. The noise figures are estimates from .noise. Rows not met, and
@@ -115,21 +115,21 @@ rows whose runs stop, stand in `signoff/pending` with their reasons.
 | OTA1 DC gain in its integrator loop | at least 60 dB | 71.56 dB | ss_cold, 105 C | met | stage1 extracted, rest schematic |
 | OTA1 differential loop phase margin in its integrator loop | at least 55 deg | 66.218 deg | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | OTA1 common-mode feedback loop phase margin | at least 55 deg | 60.312 deg | ff_hot, -40 C | met | stage1 extracted, rest schematic |
-| OTA2 DC gain in its integrator loop | at least 60 dB | 72.853 dB | ss_cold, 105 C | met | schematic |
-| OTA2 differential loop phase margin in its integrator loop | at least 55 deg | 84.095 deg | ff_hot, 105 C | met | schematic |
+| OTA2 DC gain in its integrator loop | at least 60 dB | 72.852 dB | ss_cold, 105 C | met | schematic |
+| OTA2 differential loop phase margin in its integrator loop | at least 55 deg | 84.097 deg | ff_hot, 105 C | met | schematic |
 | OTA2 common-mode feedback loop phase margin | at least 55 deg | 57.693 deg | ff_hot, -40 C | met | schematic |
 | stage-one input-referred noise, 100 Hz to 250 kHz, estimate from .noise | at most 40 uV | 30.394 uV | ss_cold, 105 C | met | stage1 extracted, rest schematic |
 | stage-one input-referred noise, stretch, estimate from .noise | at most 25 uV | 30.394 uV | ss_cold, 105 C | missed, stretch goal | stage1 extracted, rest schematic |
 | comparator decision with 1 mV input, from the clock edge | at most 4 ns | 1.3452 ns | ss_cold, -40 C | met | schematic |
 | bias start-up after the supply ramp | at most 2 us | 0.70065 us | ss_cold, -40 C | met | schematic |
-| modulator averaged DC error at -0.4, 0, +0.4 FS, typical corner, transistors | at most 1 %FS | 0.2277 %FS | tt, 27 C | met | stage1 extracted, rest schematic |
-| modulator averaged DC error at -0.4, 0, +0.4 FS, before trim, transistors | at most 1 %FS | | | not measured | |
+| modulator averaged DC error at -0.4, 0, +0.4 FS, typical corner, transistors | at most 1 %FS | 0.1933 %FS | tt, 27 C | met | stage1 extracted, rest schematic |
+| modulator averaged DC error at -0.4, 0, +0.4 FS, before trim, transistors | at most 1 %FS | 0.2459 %FS | ss_cold, -40 C | met | stage1 extracted, rest schematic |
 | modulator averaged DC error with device mismatch, typical corner, transistors | at most 1 %FS | | | not measured | |
-| analog power from VDD and VREF while converting, transistors | at most 1.6 mW | 1.0054 mW | tt, 27 C | met | stage1 extracted, rest schematic |
+| analog power from VDD and VREF while converting, transistors | at most 1.6 mW | 1.005 mW | tt, 27 C | met | stage1 extracted, rest schematic |
 | model against transistors on the averaged DC output | at most 0.5 %FS | | | not measured | |
-| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 62.65 dB | ss_cold, -40 C | missed | model |
-| SNDR stretch, model | at least 75 dB | 62.65 dB | ss_cold, -40 C | missed, stretch goal | model |
-| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -80.07 dBFS | ff_hot, 105 C | met | model |
+| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 64.23 dB | ff_hot, 105 C | missed | model |
+| SNDR stretch, model | at least 75 dB | 64.23 dB | ff_hot, 105 C | missed, stretch goal | model |
+| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -80.21 dBFS | ff_hot, 105 C | met | model |
 | cancellation logic, self-checking bench against the model | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
 | cancellation logic, outputs known after reset in Icarus | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 19.029 ns | tt, no corner | met | OpenROAD flow |
@@ -141,10 +141,10 @@ rows whose runs stop, stand in `signoff/pending` with their reasons.
 | flash decisions against x2 beyond 10 mV from a threshold, test mode and +0.95 FS, transistors | at most 0 | | | not measured | |
 | Q1 decisions against the sign of x1 beyond 10 mV, test mode and +0.95 FS, transistors | at most 0 | | | not measured | |
 | retimed bits beyond the rails, test mode and +0.95 FS, transistors | at most 20 mV | | | not measured | |
-| Q1 decisions against the sign of x1 beyond 10 mV while converting, transistors | at most 0 | | | not measured | |
+| Q1 decisions against the sign of x1 beyond 10 mV while converting, transistors | at most 0 | 1 | ff_hot, 105 C | missed | stage1 extracted, rest schematic |
 | Q1 decisions against the sign of x1 beyond 10 mV, mismatch samples, transistors | at most 0 | | | not measured | |
-| flash decisions against x2 beyond 10 mV from a threshold while converting, transistors | at most 0 | | | not measured | |
-| retimed bits beyond the rails while converting, transistors | at most 20 mV | | | not measured | |
+| flash decisions against x2 beyond 10 mV from a threshold while converting, transistors | at most 0 | 3 | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
+| retimed bits beyond the rails while converting, transistors | at most 20 mV | 25.15 mV | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
 | retimed bits beyond the rails while converting, mismatch samples, transistors | at most 20 mV | | | not measured | |
 | DAC1 steering gates never overlap, so the virtual grounds are never joined, both edges | at least 0 ps | 30.12 ps | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | DAC1 current left on each side past a +FS input and the idle offset, operating point | at least 0 % | 2.7287 % | ss_cold, -40 C | met | stage1 extracted, rest schematic |
@@ -152,9 +152,9 @@ rows whose runs stop, stand in `signoff/pending` with their reasons.
 | retimed decisions against a 150 mV input right after a 0.5 mV decision, both signs, every comparator | at most 0 | 0 | tt, -40 C | met | schematic |
 | stage-one trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 2 | ss_cold, -40 C | met | model |
 | stage-two trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 13 | ff_hot, 105 C | met | model |
-| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 62.28 dB | ss_cold, -40 C | missed | model |
-| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 57.43 dB | ff_hot, 105 C | missed | model |
-| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.2048 V | ff_hot, 105 C | met | model |
+| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 63.64 dB | ff_hot, 105 C | missed | model |
+| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 58.31 dB | ff_hot, 105 C | missed | model |
+| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.2046 V | ff_hot, 105 C | met | model |
 | jitter of the retimed DAC edge, estimate from .noise on the delay line | at most 2e-12 s | 1.488e-12 s | ss_cold, -40 C | met | model |
 <!-- end of results -->
 

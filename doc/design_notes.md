@@ -475,7 +475,7 @@ no node alternated from point to point before the stop, unlike the test-mode cas
 | --- | --- | --- | --- | --- | --- |
 | itl4 50 and 300 instead of 10 | the same 6,757 points and the same stop | | | | |
 | trtol 1, 1 ns ceiling | stopped at 7.302 us (node test) | stopped at 13.756 us (1,145,938 iterations by then) | completed, 679,871 iterations | completed, 462,924 iterations (above) | completed, 701,753 iterations; test mode 479,796 |
-| KLU instead of sparse 1.3 | | | stopped at 10.970 us (545,960 iterations by then) | stopped at 4.844 us | |
+| KLU instead of sparse 1.3 | completed, 454,312 iterations; +0.202, +0.033, -0.127 %FS, 3 Q1 decisions against x1 | completed, 447,814 iterations; +0.212, -0.031, -0.300 %FS, 3 Q1 decisions against x1, 2 flash errors | stopped at 10.970 us (545,960 iterations by then) | stopped at 4.844 us | |
 
 - **Newton's method fails from the last accepted point at every step size.** With itl4 at 50 or
   300 the ff_hot run took the same 6,757 points with the same 886 rejections and stopped at the
@@ -489,14 +489,39 @@ no node alternated from point to point before the stop, unlike the test-mode cas
 - **Neither trtol 1 nor KLU is a cure.** Each moved the stops (ff_hot, sample 3 and both ss_cold
   runs still stopped somewhere with one of them) and cost more: trtol 1 at a 1 ns ceiling took 1.5
   to 1.6 times CI's iterations with a quarter of its points rejected, and KLU took about seven
-  iterations a point instead of 3.7. The long benches keep trtol 7, sparse 1.3 and 0.25 ns.
+  iterations a point at ss_cold instead of 3.7. The two KLU runs that completed (ff_hot and
+  sample 3) each counted three Q1 decisions against the sign of x1 beyond 10 mV, which the q1_sign
+  rows hold to zero, where CI's runs on sparse 1.3 counted none: the decisions of a latch
+  integrated with steps near its regeneration time are the solver's as much as the circuit's (C3).
+  The long benches keep trtol 7, sparse 1.3 and 0.25 ns.
 - **The trtol 1 runs show what CI's step leaves out.** At tt the three DC errors read +0.193,
   +0.029 and -0.118 %FS against CI's +0.228, +0.023 and -0.133 (within 0.035 %FS), but the
   retimed bits went 24.4 mV beyond the rails against 18.8 mV, and in the test-mode run x2 reached
-  0.339 V per side seven clocks after the step from test mode to +0.95 FS (0.203 V in CI's run),
-  while stage one came out of the step with x1 at +0.57 V and all four DAC2 elements high for
-  eight clocks. The rail row and the near-FS swing row are not converged at CI's step, and the
-  swing row includes the step into the segment.
+  0.339 V per side seven clocks after the step from test mode to +0.95 FS (0.203 V in CI's run):
+  Q1 decided 0 once, x1 went to +0.57 V, and all four DAC2 elements stayed high for eight clocks.
+  At +0.95 FS stage one decides 0 only now and then, and each such clock hands stage two an error
+  near its full scale; in the CI check of commit 8aef244 the ff_hot test-mode run peaked at 0.297 V
+  the same way, 118 clocks into the segment. The rail row is not converged at CI's step, and the
+  near-FS swing depends on where in the trajectory those 0 decisions fall.
+
+### CI check of commit 8aef244
+
+The same benches and settings, after the DAC2 rail subcircuit and stage one's dt parameter (which
+move every trajectory); `.ci/run` on a clean clone:
+
+| Run | DC error at -0.4, 0, +0.4 FS or test, near FS | Other figures | Iterations |
+| --- | --- | --- | --- |
+| modulator tt | +0.193, +0.049, -0.133 %FS | flash errors 0, rails 18.41 mV, 1.005 mW | 441,881 |
+| modulator ss_cold | +0.246, +0.069, -0.212 %FS | flash errors 3, rails 25.15 mV | 421,220 |
+| modulator ff_hot | +0.152, +0.063, -0.085 %FS | 1 Q1 decision against x1, rails 15.80 mV | 453,686 |
+| samples 1 to 4 | 0.143, 0.389, 0.265, 0.329 %FS worst | sample 1: flash errors 16, rails 20.73 mV; sample 3: 2 Q1 decisions against x1 | 441,389 to 447,561 |
+| sample 5 | stopped at 9.007 us, node vinp, 7.26 ns after the clock edge (the retiming receiver) | | 469,828 by then |
+| test mode tt | stopped at 7.813 us, node clk, 0.36 ns after the clock edge (comparators) | | 408,116 by then |
+| test mode ss_cold | stopped at 4.594 us, node clk, 0.56 ns after the clock edge (comparators) | | 232,166 by then |
+| test mode ff_hot | +0.040, -0.229 %FS | x2 0.297 V near FS, rails 15.80 mV | 309,928 |
+
+All three modulator corners completed this time, so mod_dc is met at every corner (worst
+0.246 %FS at ss_cold). Three of the eleven runs stopped, at the same two kinds of place as before.
 
 ## Loop and synthesis
 
