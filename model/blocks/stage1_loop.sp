@@ -73,8 +73,8 @@ efbn sn vinn fb 0 -0.5
 * STEP CONTROL
 * Gear integration, because the trapezoidal rule rings on the latch and steering-gate nodes. The
 * edge charges are a few fC against 440 to 530 fC of DAC1 charge a clock, so the truncation test
-* runs at trtol 1: with ngspice's default of 7 they moved by up to 0.5 fC, where trtol 1 and reltol
-* 1e-4 agree within 0.03 fC at tt, ss_cold and ff_hot.
+* runs at trtol 1: with ngspice's default of 7 they moved by as much as 0.52 fC; trtol 1 and reltol
+* 1e-4 agree within 0.06 fC at tt, ss_cold and ff_hot.
 .options klu method=gear trtol=1
 .tran 0.25n {2*tclk + 3*segment} 0 0.25n
 .csparam level0 = {level0}

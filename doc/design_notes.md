@@ -626,7 +626,7 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   | trtol 1 | -0.70, +0.28, +1.07 fC | -0.67, +0.16, +0.82 fC | -1.21, +0.51, +2.01 fC |
   | reltol 1e-4 | -0.69, +0.27, +1.09 fC | -0.72, +0.18, +0.82 fC | -1.20, +0.50, +2.02 fC |
 
-  trtol 1 and reltol 1e-4 agree within 0.05 fC, where trtol 7 is off by up to 0.5 fC, so the deck
+  trtol 1 and reltol 1e-4 agree within 0.06 fC, where trtol 7 is off by as much as 0.52 fC, so the deck
   now runs at trtol 1 (about 1.6 times its time points). With the trtol 1 charges in the same
   parameter files the model (`model/bench.py`, outside CI) gave 69.80, 70.61 and 64.09 dB at
   -6 dBFS at tt, ss_cold and ff_hot (71.20, 62.65 and 62.76 dB in CI with trtol 7); with the edge
