@@ -64,15 +64,15 @@ crossed: setup layout
 	signoff sim signoff/crossed/crossed.toml quantizer dac_edge --corner sf,fs --out build/crossed/skewed -j 2 || status=1; \
 	exit $$status
 
-# Ten more mismatch draws and the typical run at two other step ceilings, outside CI
+# Ten more mismatch draws and the typical run with every step bound halved, outside CI
 ROBUST_SEEDS := 17
-ROBUST_CEILINGS := 0.125n 0.5n
+ROBUST_SCALES := 0.5
 robustness: setup check-synth layout
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt \
 		--samples 10 --seed $(ROBUST_SEEDS) --out build/robustness/seeds || true
-	for ceiling in $(ROBUST_CEILINGS); do \
+	for scale in $(ROBUST_SCALES); do \
 		PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/hebquill.toml modulator --corner tt \
-			--samples 0 --at tmax=$$ceiling --out build/robustness/tmax_$$ceiling || true; \
+			--samples 0 --at step_scale=$$scale --out build/robustness/step_$$scale || true; \
 	done
 	! grep -l -i "timestep too small" -r build/robustness --include=run.log
 

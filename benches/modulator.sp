@@ -1,6 +1,7 @@
 Hebquill modulator on transistors, three DC inputs of 160 clocks after a supply ramp
 .param tclk = 31.25n
-.param settle = 64
+.param enable = 32
+.param settle = {enable + 8}
 .param segment = 160
 .param tsettle = {(settle - 0.5) * tclk}
 .param t1 = {tsettle + segment * tclk}
@@ -24,17 +25,19 @@ vtest_source test_source 0 0
 .control
 run
 rusage tranpoints traniter accept rejected > rusage.txt
+* ngspice reports only wall time, so the simulator's own CPU time is read from /proc
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); ticks = stat(pid)[11:13]; open('cpu.txt', 'w').write('%.1f' % (sum(map(int, ticks)) / os.sysconf('SC_CLK_TCK')))"
 set wr_singlescale
 wrdata capture.txt v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply) i(vref_source) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
-* STATE AFTER THE RAMP AND 64 CLOCKS
+* STATE AFTER THE RAMP AND THE FIRST 8 CLOCKS
 let x1_cm = (v(xdut.x1p) + v(xdut.x1n))/2
 let x2_cm = (v(xdut.x2p) + v(xdut.x2n))/2
 let x1_half = abs(v(xdut.x1p) - v(xdut.x1n))/2
 let x2_half = abs(v(xdut.x2p) - v(xdut.x2n))/2
 let ib1_vsg = v(vdd) - v(xdut.ib1)
 let ib2_vsg = v(vdd) - v(xdut.ib2)
-let window = tsettle - 16*tclk
+let window = tsettle - 8*tclk
 meas tran x1_cm_v avg x1_cm from=$&window to=$&tsettle
 meas tran x2_cm_v avg x2_cm from=$&window to=$&tsettle
 meas tran ib1_vsg_v find ib1_vsg at=$&tsettle

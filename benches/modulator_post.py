@@ -10,14 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import bitstream  # noqa: E402
 
 CLOCK_PERIOD = 31.25e-9
-SETTLE_CLOCKS = 64
-FIRST_CLOCK = 16              # logic levels are undecided while the supply ramps
+SETTLE_CLOCKS = 40
+FIRST_CLOCK = 32              # the bench starts the clock here, once the bias is up
 SEGMENTS = "low=-0.4,zero=0,high=0.4"
 SAMPLE_DELAY = 20e-9          # retimed bits move about 8 ns after the edge
 EDGE_DELAY = 0.1e-9           # comparator clock behind the pin clock
 BITS = ("y1", "y2_3", "y2_2", "y2_1", "y2_0")
 STATES = ("x1p", "x1n", "x2p", "x2n")
-FLASH_THRESHOLDS = (-0.15625, -0.052083, 0.052083, 0.15625)   # of vdd, differential
+FLASH_THRESHOLDS = (-0.125, -0.041667, 0.041667, 0.125)   # of vdd, differential
 DECISION_MARGIN = 0.01        # V, inputs closer than this to a threshold are not judged
 
 
@@ -31,6 +31,13 @@ def read_rusage(path):
             raise bitstream.MeasurementError(f"{path} has no '{key}'")
         figures[name] = int(match.group(1))
     return figures
+
+
+def read_cpu_seconds(path):
+    try:
+        return float(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise bitstream.MeasurementError(f"no simulator CPU time in {path}: {error}") from error
 
 
 def parse_segments(text):
@@ -74,7 +81,7 @@ def main():
     print(f"dc_error_pct = {worst:.4f}")
     print(f"worst_segment = {index}")
 
-    settle = bits[SETTLE_CLOCKS - 32 - FIRST_CLOCK:SETTLE_CLOCKS - FIRST_CLOCK, 0]
+    settle = bits[:SETTLE_CLOCKS - FIRST_CLOCK, 0]
     print(f"y1_toggles_before_first_segment = {int(np.count_nonzero(np.diff(settle)))}")
 
     # DECISIONS AND SWING WHILE CONVERTING
@@ -105,6 +112,7 @@ def main():
     counts = read_rusage(run / "rusage.txt")
     for name, value in counts.items():
         print(f"{name} = {value}")
+    print(f"ngspice_cpu_s = {read_cpu_seconds(run / 'cpu.txt'):.1f}")
     print(f"iterations_per_point = {counts['tran_iterations'] / counts['tran_points']:.3f}")
 
 

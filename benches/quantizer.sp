@@ -4,10 +4,10 @@ quantizer decision time, retiming and recovery after a small decision, five comp
 .param tfirst=2n
 .param overdrive=1m
 .param rsource=5k
-.param k3=0.15625
-.param k2=0.052083
-.param k1=-0.052083
-.param k0=-0.15625
+.param k3=0.125
+.param k2=0.041667
+.param k1=-0.041667
+.param k0=-0.125
 
 * SUPPLY AND CLOCK
 vsupply vdd 0 {vdd}

@@ -1,6 +1,7 @@
 Hebquill test mode against 50 ohm sources held at +0.4 FS, then normal operation at +0.95 FS
 .param tclk = 31.25n
-.param settle = 64
+.param enable = 32
+.param settle = {enable + 8}
 .param segment = 160
 .param t1 = {(settle - 0.5) * tclk}
 .param t2 = {t1 + segment * tclk}
@@ -20,6 +21,8 @@ vtest_source test_source 0 pwl(0 {vdd} {t2} {vdd} {t2 + edge} 0)
 .control
 run
 rusage tranpoints traniter accept rejected > rusage.txt
+* ngspice reports only wall time, so the simulator's own CPU time is read from /proc
+shell python3 -c "import os; stat = lambda pid: open('/proc/%d/stat' % pid).read().rsplit(')', 1)[1].split(); pid = os.getppid(); pid = pid if open('/proc/%d/comm' % pid).read().strip() == 'ngspice' else int(stat(pid)[1]); ticks = stat(pid)[11:13]; open('cpu.txt', 'w').write('%.1f' % (sum(map(int, ticks)) / os.sysconf('SC_CLK_TCK')))"
 set wr_singlescale
 wrdata capture.txt v(y1) v(y2_3) v(y2_2) v(y2_1) v(y2_0) i(vsupply) i(vref_source) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .endc

@@ -13,7 +13,7 @@ xstage2 x1p x1n vref y2_3 y2_2 y2_1 y2_0 trim2_3 trim2_2 trim2_1 trim2_0 ib2 x2p
 xq1 x1p x1n vref vref clk_cmp q1 q1b vdd vss strongarm
 
 * STAGE-TWO FLASH REFERENCES
-* Thresholds wanted at +-0.052 and +-0.156 of vdd differential. The ladder's middle is tied to vref,
+* Thresholds wanted at +-0.042 and +-0.125 of vdd differential. The ladder's middle is tied to vref,
 * so the taps sit about x2's common mode, which stage two's CMFB holds at vref, and each StrongARM's
 * reference pair has the signal pair's overdrive at every supply and temperature; a ladder centred
 * on vdd/2 set thresholds 40% narrow at ss_cold and 40 to 50% wide at ff_hot. The taps lose about
@@ -24,12 +24,12 @@ xq1 x1p x1n vref vref clk_cmp q1 q1b vdd vss strongarm
 * stage two's quantization error, which the cancellation removes. The halves divide vref and
 * vdd - vref alike, so each pair of taps is a fixed fraction of vdd apart; they meet at vref with
 * 4 to 6 uA each, about 1 uA net at the supply corners.
-xl0 vss ref1 vss rppd w=1u l=371u     ; 95.2 kOhm, 0.793 of each half
-xl1 ref1 ref2 vss rppd w=1u l=64u      ; 16.5 kOhm, 0.138 of each half, twice the middle pair
-xl2 ref2 vref vss rppd w=1u l=32u      ; 8.27 kOhm to the middle at vref
-xl5 vref ref3 vss rppd w=1u l=32u
-xl3 ref3 ref4 vss rppd w=1u l=64u
-xl4 ref4 vdd vss rppd w=1u l=371u     ; 240 kOhm in all
+xl0 vss ref1 vss rppd w=1u l=390.2u   ; 100.3 kOhm, 0.835 of each half
+xl1 ref1 ref2 vss rppd w=1u l=51.2u    ; 13.2 kOhm, 0.110 of each half, twice the middle pair
+xl2 ref2 vref vss rppd w=1u l=25.6u    ; 6.64 kOhm to the middle at vref
+xl5 vref ref3 vss rppd w=1u l=25.6u
+xl3 ref3 ref4 vss rppd w=1u l=51.2u
+xl4 ref4 vdd vss rppd w=1u l=390.2u   ; 240 kOhm in all
 xcr1 ref1 vss cap_cmim w=10u l=10u    ; 0.15 pF per tap against comparator kickback
 xcr2 ref2 vss cap_cmim w=10u l=10u
 xcr3 ref3 vss cap_cmim w=10u l=10u

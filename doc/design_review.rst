@@ -178,8 +178,10 @@ Review of the first cut
        or 300 the ff_hot run takes the same points and stops at the same time. trtol 1 and KLU
        each moved the stops without ending them and cost 1.5 to 2 times the iterations. The
        runs and their results are in ``doc/design_notes.md``.
-     - Not met yet. Every long run that stops stands in ``signoff/pending`` with its stop;
-       ``make robustness`` (ten more mismatch draws, two other step ceilings) has not been run.
+     - Cured by the step control of C12: the eleven long-run decks of the final circuit completed
+       outside CI with no failed Newton solve under the probe's counter (design notes, Step control
+       of the long runs), and no run stops in CI (``grep -rl 'Timestep too small' build/signoff``
+       prints nothing after ``make test``).
    * - C2
      - high
      - Retimed bits ring from point to point (y1 from -58 mV to 1.261 V at tt).
@@ -203,11 +205,13 @@ Review of the first cut
    * - C5
      - medium
      - Every clock cost at least 125 time points, and CI's long runs came to about 330 CPU-minutes.
-     - The long runs print their time points, Newton iterations, rejected steps and iterations per
-       point, and .ci/run prints CI's CPU time against the 170 CPU-minute budget.
+     - The long runs print their time points, Newton iterations, rejected steps, iterations per
+       point and the simulator's CPU seconds, and .ci/run prints CI's wall time against 105 minutes
+       and its CPU time against 240 CPU-minutes (C14).
      - ``benches/modulator_post.py`` figures; CI log. The budget is not met yet: 430,000 to
        445,000 iterations a long run and 512.5 CPU-minutes for CI (``ci_cpu_budget`` in the pending
-       list). Stage one's extraction is simulated with its fingers joined, which took about 28% off
+       list; 566 CPU-minutes for the eleven long runs of the final decks, C14). Stage one's
+       extraction is simulated with its fingers joined, which took about 28% off
        a long run. The loop and DAC edge benches factor their matrices with KLU, five to twelve
        times faster than sparse 1.3 on the extracted stage one; the long runs gain nothing from it.
    * - C6
@@ -261,3 +265,63 @@ Review of the first cut
        left, and its source is not found (design notes, DAC).
      - Rows model_sndr, model_sndr_gain60 and model_overload with the block runs at every corner;
        dac_edge_skew on the extracted stage one; test_mode_zero (C9).
+
+Review of the corners and model landings
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C12
+     - high
+     - The cause of C1: one Newton solve across a regenerating latch or the switching retiming
+       cascade, with a step near the latch's time constant, diverges (PSP103 has no voltage
+       limiting), and ngspice retries from the diverged point at every smaller step.
+     - The long benches bound the step only where latches regenerate: a pacer on the bench holds
+       it near 11 ps while a comparator latch decides, near 45 ps while the retiming edge reaches
+       the DACs and while the supply ramps, and near 90 ps as the retiming receiver approaches its
+       trip point; the ceiling elsewhere is 0.5 ns, and the clock starts after 32 periods, once the
+       bias is up. Traces, profiles and the choice are in the design notes (Step control of the
+       long runs).
+     - The probe's counter over whole runs of the final decks, outside CI, one thread each: no
+       failed solve in the eleven CI decks (464,551 to 488,144 iterations a modulator run, 309,314
+       to 325,528 a test-mode run; design notes, Step control of the long runs); rows mod_dc_mismatch, q1_sign, test_mode_zero, test_mode_recovery,
+       stage2_near_fs_swing and q1_sign_test_mode are met.
+   * - C13
+     - high
+     - DAC1's edge charge that follows the input level is made by its extraction in the model's
+       block runs.
+     - Not done yet: fixed decision patterns compared context by context.
+     - Not built yet; rows model_sndr, model_sndr_gain60 and model_overload stand in
+       ``signoff/pending``.
+   * - C14
+     - high
+     - CI took 97 minutes and 704 CPU-minutes on 8 cores, about 352 minutes on 2 cores.
+     - The pacer's windows replace the 0.25 ns ceiling, and the start-up runs without a clock for
+       32 periods and settles 8 before the first segment (64 before). That does not pay for the
+       pacer: a modulator run takes 464,551 to 488,144 Newton iterations (421,000 to 454,000
+       before), and the eleven long runs 566 CPU-minutes.
+     - ``.ci/run`` prints CI's wall and CPU time; the 240 CPU-minute budget is not met
+       (``ci_cpu_budget`` in ``signoff/pending``).
+   * - C15
+     - medium
+     - ``make modulator`` ended with "Error 1" because model_agree prints nothing.
+     - Not done yet.
+     - ``model_agree`` in ``signoff/pending``.
+   * - C16
+     - low
+     - ``measure/trim.py`` imports ``model/parameters.py``, the one import that runs up the tree.
+     - Not done yet.
+     - Reading the tree.
+   * - C17
+     - high
+     - The edge charge common to both directions, about 1.1 fC at tt and 2.0 fC at ff_hot, costs the
+       model 3 to 8 dB.
+     - Not done yet: find the path and the asymmetry and cut the charge to about 0.3 fC.
+     - Rows model_sndr and model_overload in ``signoff/pending``.

@@ -3,13 +3,13 @@
 // Taps in units of 2^-17 FS with the input gain folded in
 // H2 taps weigh one half step of DAC2, which is one thermometer bit
 localparam logic signed [21:0] H1_TAP_0 = 22'sd0;
-localparam logic signed [21:0] H1_TAP_1 = 22'sd21441;
-localparam logic signed [21:0] H1_TAP_2 = 22'sd100196;
-localparam logic signed [21:0] H1_TAP_3 = 22'sd16320;
-localparam logic signed [21:0] H1_TAP_4 = 22'sd14;
-localparam logic signed [21:0] H2_TAP_0 = 22'sd137972;
-localparam logic signed [21:0] H2_TAP_1 = -22'sd187629;
-localparam logic signed [21:0] H2_TAP_2 = 22'sd99295;
-localparam logic signed [21:0] H2_TAP_3 = -22'sd49622;
-localparam logic signed [21:0] H2_TAP_4 = -22'sd17;
+localparam logic signed [21:0] H1_TAP_1 = 22'sd21116;
+localparam logic signed [21:0] H1_TAP_2 = 22'sd100087;
+localparam logic signed [21:0] H1_TAP_3 = 22'sd16750;
+localparam logic signed [21:0] H1_TAP_4 = 22'sd17;
+localparam logic signed [21:0] H2_TAP_0 = 22'sd137971;
+localparam logic signed [21:0] H2_TAP_1 = -22'sd188381;
+localparam logic signed [21:0] H2_TAP_2 = 22'sd100796;
+localparam logic signed [21:0] H2_TAP_3 = -22'sd50362;
+localparam logic signed [21:0] H2_TAP_4 = -22'sd24;
 localparam logic signed [21:0] IDLE_OFFSET = 22'sd3277;

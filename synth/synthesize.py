@@ -14,7 +14,7 @@ CLOCK_HZ = 32e6
 VREF = 0.6
 HALF_SWING = VREF / 2                # full scale per side, inputs and DAC heads
 X1_UNIT = 0.3                        # x1 per side for one full-scale unit
-X2_UNIT = 0.125                      # x2 per side for one full-scale unit, small for OTA2's bandwidth
+X2_UNIT = 0.1                        # x2 per side for one full-scale unit, small for OTA2's swing
 
 # rppd at w = 1 um, fitted to ngspice at tt: R = slope * l + heads
 RPPD_OHM_PER_UM = 257.0

@@ -32,7 +32,7 @@ def test_held_stage_one_levels_give_gain_and_offset():
 def test_alternating_stage_two_full_steps_meet_h2_at_nyquist():
     stage2 = [2 if n % 2 == 0 else -2 for n in range(2 * HOLD)]
     words = settled_words([1] * 2 * HOLD, stage2)
-    expected = [8.2679402 if n % 2 == 0 else -6.2126770 for n in range(HOLD, 2 * HOLD)]
+    expected = [8.3134823 if n % 2 == 0 else -6.2582192 for n in range(HOLD, 2 * HOLD)]
     assert np.allclose([fixed_point.to_full_scale(word) for word in words], expected, atol=LSB)
 
 
@@ -49,9 +49,9 @@ def test_agrees_with_floating_point_cancellation_within_one_step():
 
 def test_quantised_taps_fold_the_gain_and_the_half_step():
     quantised = taps()
-    assert quantised["h1"][2] == 100196
-    assert quantised["h2"][0] == 137972
-    assert quantised["h2"][1] == -187629
+    assert quantised["h1"][2] == 100087
+    assert quantised["h2"][0] == 137971
+    assert quantised["h2"][1] == -188381
     assert quantised["offset"] == 3277
 
 

@@ -99,6 +99,17 @@ its layout, so every bench that holds stage one simulates its extracted netlist 
 
 ![Stage one as drawn by layout/stage1.py](doc/stage1_layout.png)
 
+## Long runs
+
+The modulator and test-mode benches (`benches/modulator.sp`, `benches/test_mode.sp`, on a shared
+fixture) ramp the supply in 200 ns and hold the clock low for 32 periods, until the bias is up at
+every corner, as the microcontroller enables the converter after power-good. ngspice integrates with
+Gear's method in steps of up to 0.5 ns, and a step pacer (`benches/include/step_pacer.sp`) holds the
+step near 11 ps while a comparator latch regenerates, near 45 ps while the retiming edge reaches the
+DACs and while the supply ramps, and near 90 ps as the retiming receiver approaches its trip point.
+Without it, a Newton solve that stepped across a regenerating latch diverged and stopped the run.
+Each run prints its time points, Newton iterations and the simulator's CPU seconds.
+
 ## Results
 
 The table below and `doc/datasheet.md` are written by `make datasheet` from the sign-off output of
@@ -168,8 +179,8 @@ packages into `build/venv` first.
 
 `make layout` draws stage one, `make datasheet` writes the datasheet, its plots and the results
 table from the last `make test`, `make crossed` runs the block benches at the crossed corners and
-`make robustness` runs the modulator at ten more mismatch draws and two other step ceilings. The
-last two run outside CI.
+`make robustness` runs the modulator at ten more mismatch draws and with every step bound halved.
+The last two run outside CI.
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45 and the
 IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/hebquill.toml` runs every bench at tt, ss_cold

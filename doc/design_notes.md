@@ -291,10 +291,29 @@ showed them.
 (`signoff/crossed/crossed.toml`): slow transistors with fast passives at 1.08 V and -40 C, fast
 transistors with slow passives at 1.08 V and 105 C, fast passives on typical transistors at 1.2 V
 and -40 C, and sf and fs transistors for the comparators and the DAC switch. Each short bench also
-runs at -40, 27 and 105 C where its row asks, with stage one extracted. The first table is from
-the run on commit a57b329 (the two-rail DAC1, the vref-centred ladder and the CMFB mend of C10,
-outside CI, with the same benches and corners at `-j 3`); the second is the first run, before the
-CMFB mend, which the notes after it discuss.
+runs at -40, 27 and 105 C where its row asks, with stage one extracted and the other cells as
+schematics. The first table is from the run on the circuit with x2's 0.1 V unit and the long runs'
+step pacer (`make crossed`, outside CI, at `-j 2`, while the long runs of the final evaluation
+shared the machine). Every row is met; noise1_stretch, the 25 uV stretch goal, reads 21.88 to
+29.60 uV and misses it at six of the nine points, as at the locked corners. The second table is
+the run on commit a57b329 (the two-rail DAC1, the vref-centred ladder and the CMFB mend of C10),
+and the third is the first run, before the CMFB mend, which the notes after it discuss.
+
+| Row | Limit | Worst, final circuit | Where | Result |
+| --- | --- | --- | --- | --- |
+| ota1_gain | at least 60 dB | 69.94 dB | slow with fast passives, 105 C | met |
+| ota1_pm | at least 55 deg | 66.72 deg | fast passives cold, 105 C | met |
+| ota1_cm_pm | at least 55 deg | 61.03 deg | fast passives cold, -40 C | met |
+| ota2_gain | at least 60 dB | 70.88 dB | slow with fast passives, 105 C | met |
+| ota2_pm | at least 55 deg | 82.93 deg | fast passives cold, 105 C | met |
+| ota2_cm_pm | at least 55 deg | 58.15 deg | slow with fast passives, -40 C | met |
+| noise1 (estimate) | at most 40 uV | 29.60 uV | fast with slow passives, 105 C | met |
+| quantizer | at most 4 ns | 1.337 ns | slow with fast passives, -40 C | met |
+| quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
+| bias_startup | at most 2 us | 0.960 us | fast with slow passives, 105 C | met |
+| dac_break_before_make | at least 0 ps | 52.84 ps | sf, 105 C | met |
+| dac_edge_skew | within 10 ps | -5.41 ps | slow with fast passives, -40 C | met |
+| fs_headroom | at least 0 % | 2.68 % | slow with fast passives | met |
 
 | Row | Limit | Worst on a57b329 | Where | Result |
 | --- | --- | --- | --- | --- |
@@ -523,6 +542,90 @@ move every trajectory); `.ci/run` on a clean clone:
 All three modulator corners completed this time, so mod_dc is met at every corner (worst
 0.246 %FS at ss_cold). Three of the eleven runs stopped, at the same two kinds of place as before.
 
+## Step control of the long runs
+
+The runs that stopped were traced with the OSDI probe of design review C12 (an LD_PRELOAD library
+that counts and logs each Newton solve), on CI's own decks, outside CI. Each stop is one Newton solve
+that never converged, and ngspice then retries from the diverged point at every smaller step.
+
+- **A latch regenerating across one step.** The ss_cold test-mode deck of commit 4cae629 with trtol 1
+  failed a solve 0.3457 us in, 1.91 ns after a rising edge, with a step of 158 ps against Q1's
+  regeneration time constant of about 150 ps. Newton cycled with a period of three iterations on
+  Q1's output inverters and SR latch until it gave up. An implicit step of a latch has the Jacobian
+  C/h - gm, which is near singular when the step is near the time constant, and the truncation test
+  does not stop that step, because a latch that has barely left its balance point still moves slowly.
+- **The retiming cascade in one step.** Mismatch sample 5 of the same commit stopped at 9.00726 us,
+  7.26 ns after the rising edge, in a solve of 186 ps across the rise of the latch clock: a retiming
+  latch's keeper node reached 8 V on the second iteration, a DAC2 element's NOR node 3e4 V on the
+  seventh and 1e94 V on the tenth, and PSP103 returned NaN on the eleventh.
+- **The supply ramp.** With the clock held during the ramp, an ss_cold run failed one solve at
+  0.1577 us (recovered at a step of 62.5 ps), where the supply is at 0.85 V and the flash
+  comparators' SR latches and the retiming latches settle into their power-up states, with a step of
+  0.5 ns.
+
+Profiles of the first 3 us at tt (CI's tt deck of commit 4cae629, one thread, Newton iterations a
+clock from 2.0 to 2.9 us, where the loops convert):
+
+| Step control | Iterations a clock | Failed solves in 3 us |
+| --- | --- | --- |
+| Gear, trtol 7, 0.25 ns ceiling (CI until now) | 831 | 2, recovered |
+| trtol 1 | 1317 | 0 |
+| trtol 1, 1 ns ceiling | 1317 | 2, recovered (start-up) |
+| chgtol 1e-15 | 1185 | 0 |
+
+A tighter truncation test everywhere costs 1.4 to 1.6 times the iterations and still left Q1 to fail
+at ss_cold, so the step is now bounded only where the failures were, by a pacer
+(`benches/include/step_pacer.sp`). ngspice has no step ceiling that varies in time, so each window
+drives a quadrature pair of 1 pF capacitors on the bench with a sine whose amplitude opens inside the
+window, and the truncation test on their charge holds the step near 0.11 of the sine's period. The
+windows are read from the device's nodes, so they follow every corner:
+
+| Window | Opens while | Step |
+| --- | --- | --- |
+| comparators | a StrongARM latch has left its precharge level and not split by half the supply | 11 ps |
+| retiming edge | the second receiver's output has left the supply, until the latch clock's edge has passed through 0.5 ns, rising half only | 45 ps |
+| approach | the second receiver's input is between 0.27 and 0.5 of the supply, rising half only | 90 ps |
+| supply ramp | the supply is between 0.3 and 0.99 of its final value | 45 ps |
+
+Elsewhere the ceiling went from 0.25 to 0.5 ns, and the clock is held low for the first 32 periods,
+which also takes out the start-up failures of the ss_cold runs, where Q1 decided on an unbiased x1
+near zero. The pacer's gates and capacitors are currents into 1 ohm, because a voltage source's
+branch current into a capacitor enters Newton's convergence test. We also tried a breakpoint-free
+clock (a tanh of a sine) to save the steps that each edge's breakpoints cost; the first edge was then
+taken in one 0.5 ns step and the run stopped there, so the pulse source stays.
+
+The eleven long-run decks of the final circuit (the pacer with its four windows, x2's 0.1 V unit)
+were written by `signoff sim` and run outside CI under the probe's counter, one thread each, 13 at
+a time on 8 cores, with stage one extracted. Every run completed, and the counter found no failed
+Newton solve in any of them (recovered ones included):
+
+| Run | Time points | Newton iterations | CPU s | Failed solves | DC error | Q1 against x1 | Flash errors | Rails |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| modulator tt | 131,783 | 465,364 | 3,420 | 0 | 0.219 %FS | 0 | 0 | 18.41 mV |
+| modulator ss_cold | 140,334 | 488,144 | 3,583 | 0 | 0.269 %FS | 0 | 2 | 25.38 mV |
+| modulator ff_hot | 132,636 | 465,998 | 3,401 | 0 | 0.177 %FS | 0 | 0 | 16.05 mV |
+| mismatch sample 1 | 131,106 | 464,551 | 3,428 | 0 | 0.111 %FS | 0 | 18 | 20.59 mV |
+| mismatch sample 2 | 132,242 | 468,050 | 3,481 | 0 | 0.380 %FS | 0 | 0 | 18.36 mV |
+| mismatch sample 3 | 131,683 | 467,476 | 3,455 | 0 | 0.290 %FS | 4 | 0 | 17.96 mV |
+| mismatch sample 4 | 132,276 | 469,410 | 3,280 | 0 | 0.345 %FS | 0 | 0 | 19.44 mV |
+| mismatch sample 5 | 132,210 | 466,049 | 3,236 | 0 | 0.093 %FS | 0 | 0 | 19.34 mV |
+| test mode tt | 90,361 | 311,135 | 2,215 | 0 | zero -0.020, +0.95 FS -0.206 %FS | 0 | 0 | 18.43 mV |
+| test mode ss_cold | 96,096 | 325,528 | 2,297 | 0 | zero +0.048, +0.95 FS -0.321 %FS | 0 | 1 | 24.93 mV |
+| test mode ff_hot | 90,193 | 309,314 | 2,173 | 0 | zero -0.020, +0.95 FS -0.146 %FS | 0 | 0 | 15.93 mV |
+
+x2 near +0.95 FS in test mode read 0.152, 0.124 and 0.235 V per side at tt, ss_cold and ff_hot.
+The CPU seconds are the simulator's own, with the machine shared; the eleven runs add up to 566
+CPU-minutes, so the pacer does not pay for itself: a modulator run takes 464,551 to 488,144
+iterations against 421,000 to 454,000 before, with a 24-clock shorter start-up. While the
+clock is held low for the first 32 periods, the input drives the integrators to their rails (x1
+and x2 at about 0.6 V per side with -0.4 FS at the input, tt run); the loops are back within 15
+clocks of the first edge, 25 clocks before the first segment's 128-clock average begins.
+
+- **Q1's decisions against x1 in mismatch sample 3 are its offset.** With the pacer every wrong
+  decision of that sample sits at x1 = +10.5 to +11.1 mV with y1 = 0 (read from the run of the
+  pacer without its supply-ramp window, before x2's unit changed; four again in the final run), an
+  offset of about 11 mV, just outside the 10 mV that the q1_sign rows allow.
+
 ## Loop and synthesis
 
 - **The FIR cancellation can't follow a leaky integrator.** With the OTAs' finite DC gain in the
@@ -534,6 +637,18 @@ All three modulator corners completed this time, so mod_dc is met at every corne
 - **The test switch had no pin for the series NMOS gate.** The plan's port list (test vref vcm gp gn
   vdd vss) leaves the mode control of the real input resistors unnamed. The cell has a `run` output
   that drives the series NMOS of stage one.
+
+- **Stage two overloaded near +0.95 FS before trim at ff_hot.** With both trim codes at 8, stage
+  one's gain is about 14% high at ff_hot, so c (1 + u) is about 1.12 at +0.95 FS, and each 0
+  decision of Q1 hands stage two more than DAC2 can take out in a clock. x2 then held all four
+  elements for about seven clocks and reached 0.277 V per side, every 26 clocks (test-mode run at
+  ff_hot with the pacer, stage one extracted, outside CI). x2's full-scale unit went from 0.125 to
+  0.1 V per side (R12, Rcm and Rd2 by 1.25, the flash ladder's middle taps by 0.8), so the same
+  overload stays within OTA2's swing: 0.226 V at ff_hot and 0.148 V at tt (`signoff sim ...
+  test_mode`). A smaller c would end the overload, but the margin that the untrimmed corner needs
+  costs about 2 dB of quantization noise. OTA2's loop rows stay met (worst 72.85 dB, 82.5 and 57.6
+  degrees over the nine points of ota2_loop, against 72.85 dB, 84.1 and 57.7 degrees before), and the
+  model gave 70.04, 70.40 and 64.50 dB at tt, ss_cold and ff_hot, against 69.99, 70.34 and 64.23 dB.
 
 ## Cancellation logic
 
