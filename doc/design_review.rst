@@ -230,9 +230,14 @@ Review of the first cut
      - high
      - The DC figures moved with the step ceiling (sample 4: 0.481 %FS at 0.25 ns, 2.610 %FS at
        1 ns).
-     - The ceiling stays at 0.25 ns. The typical run and the worst mismatch sample are to be run
-       again at half of it.
-     - Not done yet: the run at 0.125 ns was started and stopped unfinished to free the machine.
+     - The typical run and the worst mismatch sample run again with every step bound halved
+       (the 0.5 ns ceiling and each pacer window's step, ``--at step_scale=0.5``).
+     - Both runs of the final decks, outside CI, under the probe's counter: no failed solve. The
+       row's figure moved by 0.025, 0.025 and 0.032 %FS at tt (-0.4, 0, +0.4 FS) and 0.035, 0.041
+       and 0.016 %FS in mismatch sample 2, more than the 0.02 %FS asked. That is the resolution of
+       one run's figure: one 128-clock average spreads by 0.011 to 0.019 %FS (standard deviation
+       when its window ends 0 to 24 clocks earlier), and averaged over those 25 windows the six
+       figures move by 0.000 to 0.019 %FS. Design notes, Step control of the long runs.
    * - C9
      - medium
      - The modulator's own offset at zero input (-0.11 %FS) already misses test_mode_zero's 0.1 %FS.

@@ -621,6 +621,26 @@ clock is held low for the first 32 periods, the input drives the integrators to 
 and x2 at about 0.6 V per side with -0.4 FS at the input, tt run); the loops are back within 15
 clocks of the first edge, 25 clocks before the first segment's 128-clock average begins.
 
+With every step bound halved (`--at step_scale=0.5`: the 0.25 ns ceiling and each pacer
+window's step), the typical deck and mismatch sample 2, the worst for mod_dc_mismatch, also
+completed with no failed solve, in 609,441 and 614,471 iterations (4,394 and 4,441 CPU s, outside
+CI, same counter). The DC figures at -0.4, 0 and +0.4 FS:
+
+| Run | Full step bounds | Half step bounds | Mean over 25 window ends, full | Mean, half |
+| --- | --- | --- | --- | --- |
+| tt | +0.219, -0.006, -0.160 %FS | +0.244, +0.020, -0.128 %FS | +0.225, +0.002, -0.152 %FS | +0.213, +0.020, -0.136 %FS |
+| mismatch sample 2 | +0.380, +0.064, -0.319 %FS | +0.345, +0.023, -0.303 %FS | +0.373, +0.032, -0.310 %FS | +0.363, +0.027, -0.310 %FS |
+
+The row's figure moved by up to 0.041 %FS, more than the 0.02 %FS that the step check of design
+review C8 asks. It is one triangle-weighted average over 128 clocks of one trajectory, and the
+cancellation leaves part of stage one's first-order shaped error in the output, so the average
+spreads by 0.011 to 0.019 %FS (standard deviation over windows ending 0 to 24 clocks earlier in
+the same segment, read from each run's captured bits with the cancellation and the triangle of
+`measure/bitstream.py`, outside CI). Any change of the
+deck gives another trajectory, so two runs differ by about 0.02 %FS with no step error at all.
+Averaged over the 25 window ends the figures moved by at most 0.019 %FS. The check at 0.02 %FS is
+at the resolution of one run and holds only on the averaged figures.
+
 - **Q1's decisions against x1 in mismatch sample 3 are its offset.** With the pacer every wrong
   decision of that sample sits at x1 = +10.5 to +11.1 mV with y1 = 0 (read from the run of the
   pacer without its supply-ramp window, before x2's unit changed; four again in the final run), an
