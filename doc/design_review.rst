@@ -296,8 +296,11 @@ Review of the corners and model landings
        long runs).
      - The probe's counter over whole runs of the final decks, outside CI, one thread each: no
        failed solve in the eleven CI decks (464,551 to 488,144 iterations a modulator run, 309,314
-       to 325,528 a test-mode run; design notes, Step control of the long runs); rows mod_dc_mismatch, q1_sign, test_mode_zero, test_mode_recovery,
-       stage2_near_fs_swing and q1_sign_test_mode are met.
+       to 325,528 a test-mode run; design notes, Step control of the long runs). In the CI check
+       of commit 59430fd (``.ci/run`` on a clean clone) no run stopped, with the same figures;
+       rows mod_dc_mismatch, q1_sign, test_mode_zero, test_mode_recovery, stage2_near_fs_swing and
+       q1_sign_test_mode are met. Also no failed solve with every step bound halved (C8).
+       The ten extra draws of ``make robustness`` completed with no failed solve either.
    * - C13
      - high
      - DAC1's edge charge that follows the input level is made by its extraction in the model's
@@ -312,7 +315,8 @@ Review of the corners and model landings
        32 periods and settles 8 before the first segment (64 before). That does not pay for the
        pacer: a modulator run takes 464,551 to 488,144 Newton iterations (421,000 to 454,000
        before), and the eleven long runs 566 CPU-minutes.
-     - ``.ci/run`` prints CI's wall and CPU time; the 240 CPU-minute budget is not met
+     - ``.ci/run`` prints CI's wall and CPU time: 90.3 minutes and 664.1 CPU-minutes on 8 cores in
+       the CI check of commit 59430fd, within the 105 minutes; the 240 CPU-minute budget is not met
        (``ci_cpu_budget`` in ``signoff/pending``).
    * - C15
      - medium

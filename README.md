@@ -108,7 +108,10 @@ Gear's method in steps of up to 0.5 ns, and a step pacer (`benches/include/step_
 step near 11 ps while a comparator latch regenerates, near 45 ps while the retiming edge reaches the
 DACs and while the supply ramps, and near 90 ps as the retiming receiver approaches its trip point.
 Without it, a Newton solve that stepped across a regenerating latch diverged and stopped the run.
-Each run prints its time points, Newton iterations and the simulator's CPU seconds.
+Each run prints its time points, Newton iterations and the simulator's CPU seconds: in the CI
+check of commit 59430fd a modulator run took 464,552 to 488,145 iterations and 3,300 to 3,465 CPU
+seconds, a test-mode run 309,315 to 325,529 iterations and 2,338 to 2,443 CPU seconds, and no run
+stopped (schematic with stage one extracted).
 
 ## Results
 

@@ -621,6 +621,14 @@ clock is held low for the first 32 periods, the input drives the integrators to 
 and x2 at about 0.6 V per side with -0.4 FS at the input, tt run); the loops are back within 15
 clocks of the first edge, 25 clocks before the first segment's 128-clock average begins.
 
+The ten extra mismatch draws of `make robustness` (`--samples 10 --seed 17`, draws 170001 to
+170010, the same decks that `signoff sim` writes there) also completed with no failed solve under
+the counter, outside CI, 10 at a time on 8 cores: 465,699 to 472,916 iterations and 3,305 to 3,378
+CPU s a run. Their DC errors read 0.101 to 0.465 %FS, Q1 decided against x1 in none, the flash
+against x2 0 to 4 times (draws 170003 and 170009 the most), and the retimed bits left the rails by
+17.67 to 21.06 mV, over 20 mV in draws 170002 (20.27), 170008 (20.18), 170009 (21.06) and 170010
+(20.04 mV), as in mismatch sample 1 of CI.
+
 With every step bound halved (`--at step_scale=0.5`: the 0.25 ns ceiling and each pacer
 window's step), the typical deck and mismatch sample 2, the worst for mod_dc_mismatch, also
 completed with no failed solve, in 609,441 and 614,471 iterations (4,394 and 4,441 CPU s, outside
