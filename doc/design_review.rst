@@ -305,9 +305,17 @@ Review of the corners and model landings
      - high
      - DAC1's edge charge that follows the input level is made by its extraction in the model's
        block runs.
-     - Not done yet: fixed decision patterns compared context by context.
-     - Not built yet; rows model_sndr, model_sndr_gain60 and model_overload stand in
-       ``signoff/pending``.
+     - The charge comes from a fixed-pattern run (``model/blocks/dac1_pattern.sp``): a cycle that
+       holds every context of previous bit, bit and next decision, at -0.4, 0 and +0.4 FS and two
+       places of x1, the input's DC current taken off at the virtual grounds, Q1 forced through its
+       reference pair; each transition against the quiet clocks of the same bit and next decision.
+       Alpha stays from the stage-one loop run.
+     - ``tests/test_extract.py`` (synthetic currents with a known charge per direction, kicks that
+       differ by bit and next decision, both orders, a missing context, a run that left its pattern
+       or ended early). The model bench prints the charge per segment, its spread and its move with
+       the window start (``.ci/run`` lists them per corner): 0.009, 0.006 and 0.053 fC of move at
+       tt, ss_cold and ff_hot (``signoff sim`` of the model, outside CI; design notes, DAC1's edge
+       charge).
    * - C14
      - high
      - CI took 97 minutes and 704 CPU-minutes on 8 cores, about 352 minutes on 2 cores.
@@ -332,5 +340,11 @@ Review of the corners and model landings
      - high
      - The edge charge common to both directions, about 1.1 fC at tt and 2.0 fC at ff_hot, costs the
        model 3 to 8 dB.
-     - Not done yet: find the path and the asymmetry and cut the charge to about 0.3 fC.
-     - Rows model_sndr and model_overload in ``signoff/pending``.
+     - It was Q1's kickback on x1, the part of it that follows x1 (buffering Q1's inputs with ideal
+       sources took 1.04 to 1.22 fC to 0.12 to 0.21 fC at tt). Q1 is now a preamplifier (gain about
+       2.4, about 20 uA) in front of the StrongARM latch (``circuits/comparator1.sp``). Faster OTA1,
+       a series RC at Q1, neutralizing capacitors and cancelling the kick's common mode were tried
+       first (design notes, DAC1's edge charge).
+     - The fixed-pattern run: 0.11 to 0.28 fC at tt, -0.04 to 0.21 fC at ss_cold and 0.31 to 0.55 fC
+       at ff_hot (1.04 to 1.22, 0.54 to 0.74 and 1.97 to 2.39 fC before). Rows model_sndr,
+       model_sndr_gain60 and model_overload at every corner.

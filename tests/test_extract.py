@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -163,42 +164,137 @@ def test_steering_gates_moving_without_a_new_bit_fail():
         extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
 
 
-def measured_table(extra, kick, delay_rise=7.7e-9, delay_fall=7.8e-9):
-    t, clock, bit, gate0, gate1, current = loop_waveforms(PATTERN, delay_rise, delay_fall, extra=extra,
-                                                          kick=kick)
+def pattern_waveforms(bits, rise=0.0, fall=0.0, kick=None, delay=7.75e-9, step=38e-6, dead=50e-12,
+                      dt=5e-12):
+    """Sampling clock, retimed bit, steering gates and the half-circuit DAC current of a pattern.
+
+    Each transition to +1 adds rise coulombs and each to -1 adds fall coulombs in the direction of
+    +1, as a 1 ns rectangle just after the edge. kick(bit, following) gives the coulombs of the
+    comparator's kick 1 ns after the sampling edge that ends a clock holding bit, when it decides
+    following; every clock also has a kick of its own bit 15 ns after its edge.
+    """
+    first = PERIOD
+    t = np.arange(0, first + (len(bits) + 1.5) * PERIOD, dt)
+    clock = square_clock(t, first)
+    bit_wave = np.zeros_like(t)
+    gate0 = np.full_like(t, 2 * HALF)
+    gate1 = np.zeros_like(t)
+    current = np.full_like(t, -step / 2)
+    previous = -1
+    for k, b in enumerate(bits):
+        edge = first + k * PERIOD
+        bit_wave[t >= edge + 1e-9] = 2 * HALF * (b > 0)
+        if b != previous:
+            middle = edge + delay
+            falling, rising = (gate0, gate1) if b > 0 else (gate1, gate0)
+            falling[t >= middle - dead / 2] = 0.0
+            rising[t >= middle + dead / 2] = 2 * HALF
+            current[t >= middle] = b * step / 2
+            current[(t >= middle) & (t < middle + 1e-9)] += (rise if b > 0 else fall) / 1e-9
+        if kick is not None:
+            current[(t >= edge + 15e-9) & (t < edge + 16e-9)] += 0.7e-15 * b / 1e-9
+            if k + 1 < len(bits):
+                after = edge + PERIOD + 1e-9
+                current[(t >= after) & (t < after + 1e-9)] += kick(b, bits[k + 1]) / 1e-9
+        previous = b
+    return t, clock, bit_wave, gate0, gate1, current
+
+
+def unequal_kick(bit, following):
+    return {(-1, -1): 1e-15, (-1, 1): 4e-15, (1, -1): -2e-15, (1, 1): 0.5e-15}[(bit, following)]
+
+
+CYCLES = [-1, -1] + list(extract.PATTERN_BITS) * 4 + [-1, 1]
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-15, -1e-15), (-1e-15, 3e-15), (1.2e-15, 1.2e-15)])
+def test_context_charges_recover_each_direction_under_unequal_kicks(rise, fall):
+    t, clock, bit, gate0, gate1, current = pattern_waveforms(CYCLES, rise, fall, unequal_kick)
     edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
     alpha = extract.edge_alpha(edges, bits, middles, PERIOD)
-    return extract.edge_charges(t, current, edges, bits, alpha, PERIOD, [(2, 9), (10, 17)])
+    for start in (2e-9, 4e-9, 6e-9):
+        table = extract.context_charges(t, current, edges, bits, alpha, PERIOD, [(3, 17), (18, 33)], start)
+        for (after_low, rises), (after_high, falls) in table:
+            assert after_low == pytest.approx(rise, abs=1e-16)
+            assert after_high == pytest.approx(fall, abs=1e-16)
+            assert rises >= 3 and falls >= 3
+        common, reversing = extract.split_directions(table)
+        assert np.allclose(common, (rise + fall) / 2, atol=1e-16)
+        assert np.allclose(reversing, (fall - rise) / 2, atol=1e-16)
 
 
-def test_edge_charge_recovers_extra_charge_and_drops_clock_kicks():
-    table = measured_table(extra=2e-15, kick=5e-15, delay_rise=7.75e-9, delay_fall=7.75e-9)
-    for (rise, rises), (fall, falls) in table:
-        assert rise == pytest.approx(2e-15, abs=5e-17)
-        assert fall == pytest.approx(-2e-15, abs=5e-17)
-        assert rises > 0 and falls > 0
-
-
-def test_edge_skew_shows_as_charge_common_to_both_directions():
-    # A fall 100 ps later than a rise holds the +1 current 50 ps longer than the ideal at the mean
-    table = measured_table(extra=0.0, kick=0.0, delay_rise=7.7e-9, delay_fall=7.8e-9)
-    common, reversing = extract.split_directions(table)
-    assert np.allclose(common, 38e-6 * 50e-12, atol=5e-17)
-    assert np.allclose(reversing, 0.0, atol=5e-17)
-
-
-def test_split_directions_separates_a_sign_change():
-    table = [[(-3e-15, 2), (5e-15, 2)]]
-    common, reversing = extract.split_directions(table)
-    assert common == [pytest.approx(1e-15)]
-    assert reversing == [pytest.approx(4e-15)]
-
-
-def test_segment_without_a_quiet_clock_fails():
-    t, clock, bit, gate0, gate1, current = loop_waveforms([-1, 1] * 10)
+def test_one_mean_kick_would_turn_the_bit_statistics_into_charge():
+    # With more quiet clocks of one context than another, as in the loop at a level, one mean
+    # kick taken off every transition leaves about 1 fC where there is none; context by context
+    # leaves none.
+    skewed = [-1, -1] + [-1, -1, -1, -1, 1, -1, 1, 1, 1, -1, -1, 1] * 3 + [-1, -1]
+    t, clock, bit, gate0, gate1, current = pattern_waveforms(skewed, 0.0, 0.0, unequal_kick)
     edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
+    alpha = extract.edge_alpha(edges, bits, middles, PERIOD)
+    clocks = range(2, 38)
+    residual = extract.window_residuals(t, current, edges, alpha, PERIOD, clocks)
+    quiet = np.mean([residual[k] for k in clocks if bits[k] == bits[k - 1]])
+    moved = np.mean([residual[k] - quiet for k in clocks if bits[k] != bits[k - 1]])
+    assert abs(moved) > 5e-16
+    table = extract.context_charges(t, current, edges, bits, alpha, PERIOD, [(2, 37)])
+    assert np.allclose([value for row in table for value, _ in row], 0.0, atol=1e-16)
+
+
+@pytest.mark.parametrize("bits", [[-1, -1] + [-1, 1, 1, -1, -1, 1] * 5,   # no run of three
+                                  [-1, -1] + [-1, -1, -1, 1, 1, 1] * 5])  # no lone bit
+def test_a_missing_context_fails(bits):
+    t, clock, bit, gate0, gate1, current = pattern_waveforms(bits, kick=unequal_kick)
+    edges, found, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
     with pytest.raises(extract.ExtractionError):
-        extract.edge_charges(t, current, edges, bits, 0.25, PERIOD, [(2, 9)])
+        extract.context_charges(t, current, edges, found, 0.25, PERIOD, [(3, len(bits) - 3)])
+
+
+def pattern_wave(bits, rise=1e-15, fall=2e-15):
+    t, clock, bit, gate0, gate1, current = pattern_waveforms(bits, rise, fall, unequal_kick)
+    ground = np.full_like(t, 0.3)
+    x1 = np.zeros_like(t)
+    return np.column_stack([t, clock, bit, gate0, gate1, current, -current, ground, ground, x1, x1])
+
+
+PATTERN_PARAMS = {"alpha": 7.725e-9 / PERIOD, "r1_ohm": 2e4, "rd1_ohm": 1.9e4, "roff_ohm": 8e5}
+
+
+def test_pattern_run_gives_the_common_charge_of_every_segment():
+    _, planned = extract.pattern_plan()
+    found = extract.pattern_figures(pattern_wave(planned), PATTERN_PARAMS, HALF, PERIOD)
+    assert np.allclose(found["common"], 1.5e-15, atol=1e-16)
+    assert np.allclose(found["reversing"], 0.5e-15, atol=1e-16)
+    assert found["figures"]["pattern_window_move_c"] < 1e-16
+    assert found["figures"]["pattern_common_spread_c"] < 1e-16
+    assert all(rises >= 4 and falls >= 4 for rises, falls in found["counts"])
+
+
+def test_pattern_run_that_left_the_pattern_fails():
+    _, planned = extract.pattern_plan()
+    garbled = list(planned)
+    garbled[40] = -garbled[40]
+    with pytest.raises(extract.ExtractionError, match="left the pattern"):
+        extract.pattern_figures(pattern_wave(garbled), PATTERN_PARAMS, HALF, PERIOD)
+
+
+def test_pattern_run_cut_short_fails():
+    _, planned = extract.pattern_plan()
+    with pytest.raises(extract.ExtractionError):
+        extract.pattern_figures(pattern_wave(planned[:60]), PATTERN_PARAMS, HALF, PERIOD)
+
+
+def test_pattern_sources_balance_each_level_and_force_q1():
+    order, planned = extract.pattern_plan()
+    assert sum(extract.PATTERN_BITS) == 0
+    contexts = {tuple(extract.PATTERN_BITS[(k + j) % 8] for j in (-1, 0, 1)) for k in range(8)}
+    assert len(contexts) == 8
+    text = extract.pattern_sources(order, planned, -1.08, -0.025, 2e4, 3.8e-12, 0.26, 0.6, PERIOD)
+    take = re.search(r"^itakep xs1\.sp 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    values = [float(value) for value in take[1::2]]
+    # after the last move the take-off is 0.3 (0.4 + 0.025) / 20 kOhm
+    assert values[-1] == pytest.approx(0.3 * 0.425 / 2e4)
+    refs = re.search(r"^vq1refp q1refp 0 pwl\((.*)\)$", text, re.MULTILINE).group(1).split()
+    assert {round(float(value), 6) for value in refs[1::2]} == {0.225, 0.975}
 
 
 # DECKS, LOGS AND TABLES

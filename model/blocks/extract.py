@@ -28,6 +28,21 @@ DECISION_DELAY_S = 12e-9
 WINDOW_START_S = 4e-9
 LEVEL_WINDOW_S = (24e-9, 30e-9)
 BIT_READ_S = 20e-9
+WINDOW_MOVE_S = 2e-9
+
+# FIXED DECISION PATTERNS FOR DAC1'S EDGE CHARGE
+# One cycle holds every context of previous bit, bit and next bit once, with as many +1 as -1, so
+# with the input's DC current taken off at the virtual grounds x1 comes back to where it started.
+PATTERN_BITS = (-1, 1, 1, 1, -1, -1, -1, 1)
+PATTERN_LEVELS_FS = (-0.4, 0.0, 0.4)
+PATTERN_X1_V = (-0.08, 0.1)       # the loop's mean x1 moves from about -80 to +100 mV over the levels
+PATTERN_LEAD_CLOCKS = 2           # d1 low, as at the operating point
+PATTERN_SEGMENT_CLOCKS = 18       # a clock to move the level and x1, one to settle, the cycle twice
+PATTERN_CHANGE_S = 11e-9          # after the DAC edge, before the clock's flat part
+PATTERN_PULSE_S = 10e-9
+PATTERN_RAMP_S = 1e-9
+PATTERN_ALPHA = 0.25              # only for placing x1; the charge is measured against the run's alpha
+Q1_FORCE_V = 0.75                 # beyond x1's reach over the cycle, so Q1 decides the pattern
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 FAILURE = re.compile(r"^(error|fatal)\b|simulation interrupted|timestep too small|no such vector"
@@ -51,17 +66,19 @@ class Deck:
 
 
 DECK_LIST = (
+    # In the order they start once what they need has run: the fixed-pattern run is the longest.
     Deck("resistances", ("stage1", "stage2")),
-    Deck("stage1_loop", ("stage1", "strongarm", "retimer"), needs=("resistances",)),
+    Deck("capacitance1", ("stage1",)),
+    Deck("dac1_pattern", ("stage1", "comparator1", "strongarm", "retimer"), needs=("resistances", "capacitance1")),
+    Deck("stage1_loop", ("stage1", "comparator1", "strongarm", "retimer"), needs=("resistances",)),
     Deck("capacitance2", ("stage2",)),
     Deck("flash", ("stage2", "strongarm"), needs=("resistances", "capacitance2")),
-    Deck("capacitance1", ("stage1",)),
-    Deck("integrator", ("stage1", "strongarm"), needs=("resistances", "capacitance1")),
-    Deck("ota1", ("stage1", "stage2", "strongarm")),
+    Deck("integrator", ("stage1", "comparator1", "strongarm"), needs=("resistances", "capacitance1")),
+    Deck("ota1", ("stage1", "stage2", "comparator1", "strongarm")),
     Deck("ota2", ("stage2", "strongarm")),
-    Deck("noise1", ("stage1", "stage2", "strongarm")),
+    Deck("noise1", ("stage1", "stage2", "comparator1", "strongarm")),
     Deck("jitter", ("retimer",)),
-    Deck("q1_threshold", ("strongarm",)),
+    Deck("q1_threshold", ("comparator1", "strongarm")),
 )
 
 
@@ -237,42 +254,57 @@ def edge_alpha(edges, bits, middles, period):
     return sum(directions) / 2 / period
 
 
-def edge_charges(t, y, edges, bits, alpha, period, segments):
-    """Charge per DAC1 transition into one side's capacitor beyond an ideal NRZ step at alpha.
+def window_residuals(t, y, edges, alpha, period, clocks, start=WINDOW_START_S):
+    """Charge of each clock's window beyond an ideal NRZ step at alpha.
 
-    y is the half-circuit current in the direction of DAC1's +1 level. Each clock's window runs
-    one period from just after its sampling edge, so it holds the DAC edge and one of every
-    clock-edge kick. The ideal is the level before the edge up to alpha and the level after it
-    from there, each read where y is flat late in its clock. The kicks are the same every clock,
-    so their charge is the mean residual of the clocks without a transition, and is taken off.
-    segments lists (first, last) clock indices of each input level. Returns, per segment, the mean
-    charge after a -1 and after a +1, and the count of each.
+    y is the half-circuit current in the direction of DAC1's +1 level. A clock's window runs one
+    period from just after its sampling edge, so it holds the DAC edge and one of every clock-edge
+    kick. The ideal is the level before the edge up to alpha and the level after it from there,
+    each read where y is flat late in its clock.
     """
-    levels = np.array([mean_over(t, y, edge + LEVEL_WINDOW_S[0], edge + LEVEL_WINDOW_S[1])
-                       for edge in edges])
+    levels = {k: mean_over(t, y, edges[k] + LEVEL_WINDOW_S[0], edges[k] + LEVEL_WINDOW_S[1])
+              for k in set(clocks) | {k - 1 for k in clocks}}
+    residual = {}
+    for k in clocks:
+        window = edges[k] + start
+        ideal_edge = edges[k] + alpha * period
+        if not window < ideal_edge < window + period:
+            raise ExtractionError("the ideal DAC edge lies outside its clock's window")
+        ideal = levels[k - 1] * (ideal_edge - window) + levels[k] * (window + period - ideal_edge)
+        residual[k] = integral(t, y, window, window + period) - ideal
+    return residual
+
+
+def context_charges(t, y, edges, bits, alpha, period, segments, start=WINDOW_START_S):
+    """Charge per DAC1 transition after a -1 and after a +1, in each segment of fixed patterns.
+
+    A window holds the DAC edge of its own clock and Q1's kick at the next sampling edge, which
+    differs with the next decision, and every clock's kicks differ with the bit that it holds. So
+    each transition's residual is compared with the mean residual of the quiet clocks that hold
+    the same bit before the same next decision, and the charges of the two next decisions are
+    weighted alike. segments lists (first, last) clock indices. Returns, per segment, the mean
+    charge after a -1 and after a +1 and the count of each.
+    """
     table = []
     for first, last in segments:
         if first < 1 or last + 1 >= len(edges):
-            raise ExtractionError("an input segment runs outside the simulated clocks")
-        residual = {}
-        for k in range(first, last + 1):
-            start = edges[k] + WINDOW_START_S
-            ideal_edge = edges[k] + alpha * period
-            if not start < ideal_edge < start + period:
-                raise ExtractionError("the ideal DAC edge lies outside its clock's window")
-            ideal = levels[k - 1] * (ideal_edge - start) + levels[k] * (start + period - ideal_edge)
-            residual[k] = integral(t, y, start, start + period) - ideal
-        quiet = [residual[k] for k in residual if bits[k] == bits[k - 1]]
-        if not quiet:
-            raise ExtractionError("an input segment has no clock without a transition")
-        kick = float(np.mean(quiet))
+            raise ExtractionError("a pattern segment runs outside the simulated clocks")
+        clocks = range(first, last + 1)
+        residual = window_residuals(t, y, edges, alpha, period, clocks, start)
+        context = {k: (int(bits[k - 1]), int(bits[k]), int(bits[k + 1])) for k in clocks}
         row = []
         for previous in (-1, 1):
-            charges = [residual[k] - kick for k in residual
-                       if bits[k - 1] == previous and bits[k] == -previous]
-            if not charges:
-                raise ExtractionError(f"an input segment has no transition after a {previous:+d}")
-            row.append((float(np.mean(charges)), len(charges)))
+            bit = -previous
+            per_next, count = [], 0
+            for following in (-1, 1):
+                quiet = [residual[k] for k in clocks if context[k] == (bit, bit, following)]
+                moves = [residual[k] for k in clocks if context[k] == (previous, bit, following)]
+                if not quiet or not moves:
+                    raise ExtractionError(f"a pattern segment lacks the context {previous:+d} {bit:+d} "
+                                          f"{following:+d} or its quiet clocks")
+                per_next.append(float(np.mean(moves) - np.mean(quiet)))
+                count += len(moves)
+            row.append((float(np.mean(per_next)), count))
         table.append(row)
     return table
 
@@ -288,6 +320,81 @@ def split_directions(table):
     common = [(rise + fall) / 2 for (rise, _), (fall, _) in table]
     reversing = [(fall - rise) / 2 for (rise, _), (fall, _) in table]
     return common, reversing
+
+
+def pattern_plan(levels=PATTERN_LEVELS_FS, positions=PATTERN_X1_V):
+    """The segments in run order, as (input level, x1 position), and every clock's intended bit.
+
+    The positions alternate from level to level, so x1 moves once in two segments.
+    """
+    order = []
+    for index, level in enumerate(levels):
+        order += [(level, x1) for x1 in (positions if index % 2 == 0 else positions[::-1])]
+    clocks = PATTERN_LEAD_CLOCKS + len(order) * PATTERN_SEGMENT_CLOCKS + 2
+    bits = [-1] * PATTERN_LEAD_CLOCKS + [PATTERN_BITS[(k - PATTERN_LEAD_CLOCKS) % len(PATTERN_BITS)]
+                                         for k in range(PATTERN_LEAD_CLOCKS, clocks)]
+    return order, bits
+
+
+def pattern_segments(order):
+    """(first, last) measured clocks of each segment: all but its first two. The first ends with
+    the pulse that moves x1, and the second is the first whose window follows a settled level."""
+    starts = [PATTERN_LEAD_CLOCKS + j * PATTERN_SEGMENT_CLOCKS for j in range(len(order))]
+    return [(start + 2, start + PATTERN_SEGMENT_CLOCKS - 1) for start in starts]
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+
+
+def pattern_sources(order, bits, op_level, idle_level, r1, c1, step_v, vref, period):
+    """The pattern deck's sources: pins, DC take-off with x1 moves, and Q1's reference pair.
+
+    Levels are in full-scale units of 0.3 V a side. idle_level is the pin level at which a
+    balanced pattern and the idle offset cancel, so the take-off is 0.3 (level - idle_level) / R1
+    a side. step_v is x1's move in a clock of one DAC1 bit.
+    """
+    def edge(k):
+        return (k + 1) * period                      # rising edges of the deck's clock source
+
+    starts = [PATTERN_LEAD_CLOCKS + j * PATTERN_SEGMENT_CLOCKS for j in range(len(order))]
+    segments = pattern_segments(order)
+    pin, take = [(0.0, op_level)], [(0.0, 0.0)]
+    x1, offset, level_now, take_now, measured = 0.0, 0.0, op_level, 0.0, {}
+    # x1 at each sampling edge with the ideal NRZ step at alpha: a +1 bit moves x1 down one step.
+    # Until the first change the pins balance a -1 bit.
+    for k in range(1, len(bits)):
+        balance = -1.0 if k < starts[0] else -PATTERN_CHANGE_S / period if k == starts[0] else 0.0
+        x1 += -step_v * (PATTERN_ALPHA * bits[k - 1] + (1 - PATTERN_ALPHA) * bits[k] - balance)
+        measured[k + 1] = x1
+    for j, ((level, target), start) in enumerate(zip(order, starts)):
+        first, last = segments[j]
+        mean = float(np.mean([measured[k] for k in range(first, last + 2)])) + offset
+        move = target - mean
+        offset += move
+        change = edge(start) + PATTERN_CHANGE_S
+        current = 0.3 * (level - idle_level) / r1
+        pulse = c1 * move / 2 / PATTERN_PULSE_S    # into the +side's virtual ground raises x1
+        pin += [(change, level_now), (change + PATTERN_RAMP_S, level)]
+        take += [(change, take_now), (change + PATTERN_RAMP_S, current - pulse),
+                 (change + PATTERN_PULSE_S, current - pulse),
+                 (change + PATTERN_PULSE_S + PATTERN_RAMP_S, current)]
+        level_now, take_now = level, current
+    refs = [(0.0, bits[0])]
+    for k in range(1, len(bits)):
+        change = edge(k) - period / 2 + 2e-9             # in the comparators' reset phase
+        refs += [(change, bits[k - 1]), (change + PATTERN_RAMP_S, bits[k])]
+    half = Q1_FORCE_V / 2
+    return "\n".join([
+        "* Written by model/blocks/extract.py for model/blocks/dac1_pattern.sp; do not edit",
+        f"* segments (input level in full scale, x1 target in V): {order}",
+        f"vinp vinp 0 pwl({pwl((t, 0.3 + 0.3 * v) for t, v in pin)})",
+        f"vinn vinn 0 pwl({pwl((t, 0.3 - 0.3 * v) for t, v in pin)})",
+        f"itakep xs1.sp 0 pwl({pwl(take)})",
+        f"itaken 0 xs1.sn pwl({pwl(take)})",
+        f"vq1refp q1refp 0 pwl({pwl((t, vref - half * b) for t, b in refs)})",
+        f"vq1refn q1refn 0 pwl({pwl((t, vref + half * b) for t, b in refs)})",
+        ""])
 
 
 # CONTEXT
@@ -334,6 +441,15 @@ def simulate(folder, env, jobs):
     def derived(deck):
         if deck.name == "stage1_loop":
             return {"OP_LEVEL": balance(-1)}
+        if deck.name == "dac1_pattern":
+            r1, rd1 = figures["resistances"]["r1_ohm"], figures["resistances"]["rd1_ohm"]
+            c1, vref = figures["capacitance1"]["c1_code_8"], float(env["SIGNOFF_VREF"])
+            period = 1 / CLOCK_HZ
+            step = 2 * (vref / 2) / rd1 * period / c1
+            order, bits = pattern_plan()
+            path = folder / "dac1_pattern_sources.sp"
+            path.write_text(pattern_sources(order, bits, balance(-1), balance(0), r1, c1, step, vref, period))
+            return {"PATTERN": str(path), "STOP_TIME": f"{(len(bits) + 0.2) * period:.6e}"}
         if deck.name == "flash":
             r12, c2 = figures["resistances"]["r12_ohm"], figures["capacitance2"]["c2_code_8"]
             clocks = float(re.search(r"\.param clocks = (\d+)", deck.path.read_text()).group(1))
@@ -410,38 +526,67 @@ def assemble(figures, folder, env, netlist_text, bench):
         "x1_v": X1_POINTS_V, "gain_rel": integrator_gain(ramp[:, 0], ramp[:, 1], ramp[:, 2], half)}
     source["integrator_nonlinearity"] = origin("integrator") + ", slope of x1 at the zero-input DAC1 current"
 
-    loop = figures["stage1_loop"]
-    levels = [require(loop, "stage1_loop", f"input_level_{k}") for k in range(3)]
-    settle, measured = (int(value) for value in
-                        require(loop, "stage1_loop", "settle_clocks", "measured_clocks"))
-    wave = read_table(folder / "stage1_loop.dat", 11)
-    t, clock, bit, gate0, gate1, current_p, current_n, ground_p, ground_n = wave[:, :9].T
+    t, clock, bit, gate0, gate1 = read_table(folder / "stage1_loop.dat", 5).T
     edges, bits, middles = dac_edges(t, clock, bit, gate0, gate1, half, period)
     params["alpha"] = edge_alpha(edges, bits, middles, period)
     source["alpha"] = origin("stage1_loop") + ", sampling clock edge to the middle of the steering dead time"
+
+    pattern = pattern_figures(read_table(folder / "dac1_pattern.dat", 11), params, half, period)
+    levels = list(PATTERN_LEVELS_FS)
+    common = [float(np.mean([pattern["common"][j] for j, (level, _) in enumerate(pattern["order"])
+                             if level == wanted])) for wanted in levels]
+    params["dac1_edge_charge"] = {"input_fs": levels, "previous_bit": [-1, 1],
+                                  "charge_c": [[charge, charge] for charge in common]}
+    source["dac1_edge_charge"] = (
+        origin("dac1_pattern") + ", charge per transition against an NRZ step at alpha on fixed decision "
+        "patterns, each transition against the quiet clocks of the same bit and next decision; the part "
+        f"common to both directions, mean of x1 at {list(PATTERN_X1_V)} V; transitions after -1 and +1 "
+        f"per segment {pattern['counts']}; the part that changes sign, left out, "
+        f"{[f'{value:.3e}' for value in pattern['reversing']]} C")
+    params["source"] = source
+    diagnostics = {name: value for name, value in figures["jitter"].items() if name.startswith("section")}
+    diagnostics.update(ota1_pm_deg=figures["ota1"]["ota1_pm_deg"], ota2_pm_deg=figures["ota2"]["ota2_pm_deg"],
+                       c1_code8_f=params["c1_f"][8], c2_code8_f=params["c2_f"][8],
+                       dac1_edge_reversing_c=float(np.mean(pattern["reversing"])))
+    diagnostics.update(pattern["figures"])
+    return params, diagnostics
+
+
+def pattern_figures(wave, params, half, period):
+    """The fixed-pattern run's edge charge per segment, with x1's place, and the charge's move when
+    the window starts 2 ns earlier or later."""
+    t, clock, bit, gate0, gate1, current_p, current_n, ground_p, ground_n, x1p, x1n = wave.T
+    edges, bits, middles = dac_edges(t, clock, bit, gate0, gate1, half, period)
+    order, planned = pattern_plan()
+    if len(edges) < len(planned) - 1:
+        raise ExtractionError(f"the pattern run holds {len(edges)} clocks, {len(planned) - 1} planned")
+    wrong = [k for k in range(min(len(edges), len(planned))) if bits[k] != planned[k]]
+    if wrong:
+        raise ExtractionError(f"DAC1 left the pattern at clock {wrong[0]} (Q1 or the retimer)")
+    alpha = params["alpha"]
     conductance = 1 / params["r1_ohm"] + 1 / params["rd1_ohm"] + 1 / params["roff_ohm"]
     # Capacitor current plus the current that the virtual ground's own error draws through the loop
     # resistors, which the state space carries itself. The sn-side capacitor's current arrives at
     # cfp, and a +1 bit steers DAC1 current into sn.
     drive = ((current_p - current_n) + conductance * (ground_n - ground_p)) / 2
-    per_level = settle + measured
-    # A clock's window reaches into the next clock, so the last clock of each level is left out.
-    segments = [(k * per_level + settle, (k + 1) * per_level - 2) for k in range(3)]
-    table = edge_charges(t, drive, edges, bits, params["alpha"], period, segments)
-    common, reversing = split_directions(table)
-    params["dac1_edge_charge"] = {"input_fs": levels, "previous_bit": [-1, 1],
-                                  "charge_c": [[charge, charge] for charge in common]}
-    counts = [[count for _, count in row] for row in table]
-    source["dac1_edge_charge"] = (
-        origin("stage1_loop") + ", charge per transition against an NRZ step at alpha, the part common to "
-        f"both directions; transitions after -1 and +1 per level {counts}; the part that changes sign, "
-        f"left out, {[f'{value:.3e}' for value in reversing]} C")
-    params["source"] = source
-    diagnostics = {name: value for name, value in figures["jitter"].items() if name.startswith("section")}
-    diagnostics.update(ota1_pm_deg=figures["ota1"]["ota1_pm_deg"], ota2_pm_deg=figures["ota2"]["ota2_pm_deg"],
-                       c1_code8_f=params["c1_f"][8], c2_code8_f=params["c2_f"][8],
-                       dac1_edge_reversing_c=float(np.mean(reversing)))
-    return params, diagnostics
+    segments = pattern_segments(order)
+    tables = {start: context_charges(t, drive, edges, bits, alpha, period, segments, start)
+              for start in (WINDOW_START_S - WINDOW_MOVE_S, WINDOW_START_S, WINDOW_START_S + WINDOW_MOVE_S)}
+    common, reversing = split_directions(tables[WINDOW_START_S])
+    figures = {}
+    for j, ((level, target), (first, last)) in enumerate(zip(order, segments)):
+        inside = (t > edges[first]) & (t < edges[last + 1])
+        x1 = float(np.mean((x1p - x1n)[inside]))
+        name = f"level{j // 2}_x1{'low' if target < 0 else 'high'}"
+        figures[f"pattern_{name}_x1_v"] = x1
+        figures[f"pattern_{name}_common_c"] = common[j]
+    moves = [max(abs(a - b) for a, b in zip(split_directions(tables[start])[0], common))
+             for start in tables if start != WINDOW_START_S]
+    figures["pattern_common_spread_c"] = max(common) - min(common)
+    figures["pattern_window_move_c"] = max(moves)
+    figures["pattern_alpha"] = edge_alpha(edges, bits, middles, period)
+    counts = [[count for _, count in row] for row in tables[WINDOW_START_S]]
+    return {"order": order, "common": common, "reversing": reversing, "counts": counts, "figures": figures}
 
 
 def check_finite(value, name):

@@ -1,4 +1,4 @@
-Stage one in its own first-order loop: DAC1 timing and edge charge at three input levels
+Stage one in its own first-order loop: DAC1's edge timing (alpha) at three input levels
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -34,13 +34,12 @@ rsp sp pinp 50
 rsn sn pinn 50
 
 * STAGE ONE, CODE 8, WITH ITS QUANTIZER AND RETIMER
-* Zero-volt sources between the amplifier outputs and the capacitor plates read the current into
-* each integrating capacitor.
+* Zero-volt sources tie the capacitor plates to the amplifier outputs, as in the fixed-pattern run.
 ib1 ib1 0 10u
 xs1 pinp pinn vref 0 y1 y1b vdd 0 0 0 ib1 x1p x1n cfp cfn vdd 0 stage1
 vcp cfp x1p 0
 vcn cfn x1n 0
-xq1 x1p x1n vref vref clk_cmp q1 q1b vdd 0 strongarm
+xq1 x1p x1n vref vref clk_cmp q1 q1b vdd 0 comparator1
 xret clk clk_cmp q1 q1b q23 q22 q21 q20 y1pin y1 y1b y23 y22 y21 y20 vdd 0 retimer
 
 * LOADS
@@ -72,28 +71,16 @@ efbn sn vinn fb 0 -0.5
 
 * STEP CONTROL
 * Gear integration, because the trapezoidal rule rings on the latch and steering-gate nodes. The
-* edge charges are a few fC against 440 to 530 fC of DAC1 charge a clock, so the truncation test
-* runs at trtol 1: with ngspice's default of 7 they moved by as much as 0.52 fC; trtol 1 and reltol
-* 1e-4 agree within 0.06 fC at tt, ss_cold and ff_hot.
+* truncation test runs at trtol 1: at ngspice's default of 7 alpha came out 0.0016 (50 ps) lower at
+* tt. DAC1's edge charge comes from the fixed-pattern run (dac1_pattern.sp), not from this one.
 .options klu method=gear trtol=1
 .tran 0.25n {2*tclk + 3*segment} 0 0.25n
-.csparam level0 = {level0}
-.csparam level1 = {level1}
-.csparam level2 = {level2}
-.csparam settle = {settle}
-.csparam measured = {measured}
-.save v(clk_cmp) v(y1) v($DAC1_GATE0) v($DAC1_GATE1) i(vcp) i(vcn) v(xs1.sp) v(xs1.sn) v(x1p) v(x1n)
+.save v(clk_cmp) v(y1) v($DAC1_GATE0) v($DAC1_GATE1)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata stage1_loop.dat v(clk_cmp) v(y1) v($DAC1_GATE0) v($DAC1_GATE1) i(vcp) i(vcn)
-+ v(xs1.sp) v(xs1.sn) v(x1p) v(x1n)
-echo "input_level_0 = $&level0"
-echo "input_level_1 = $&level1"
-echo "input_level_2 = $&level2"
-echo "settle_clocks = $&settle"
-echo "measured_clocks = $&measured"
+wrdata stage1_loop.dat v(clk_cmp) v(y1) v($DAC1_GATE0) v($DAC1_GATE1)
 .endc
 .end

@@ -784,3 +784,59 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   next clock. At +-0.4 FS only one sign of quiet clock occurs, so the kick taken off follows the
   level, and that alone makes a charge that follows the level. The estimate needs more clocks per
   level and a kick for each bit, with the spill counted in the transition; this is not built.
+
+## DAC1's edge charge
+
+- **The loop run's edge charge was made by its own extraction** (design review C13). Its window
+  ends inside Q1's kickback at the next sampling edge, and the one kick taken off came from whatever
+  quiet clocks a level had, so the level's bit statistics became transition charge. The charge now
+  comes from a fixed-pattern run (`model/blocks/dac1_pattern.sp`, driven by
+  `model/blocks/extract.py`): the cycle -+++---+ holds every context of previous bit, bit and next
+  decision once, with as many +1 as -1; it runs twice in each of six segments (-0.4, 0 and +0.4 FS,
+  x1 near -0.1 and +0.1 V), with the input's DC current taken off at the virtual grounds and a
+  current pulse in each segment's first clock that moves x1. Q1's reference pair is offset by
+  0.75 V against the next bit, so Q1 decides the pattern whatever x1 is, with its inputs on x1 as in
+  the loop. Each transition is compared with the quiet clocks of the same bit and next decision.
+  The first clock after the pulse read up to 20 fC wrong (the level it starts from was still
+  settling), so two clocks of each segment are left out. At ngspice's default trtol the charge
+  spread from 0.35 to 1.47 fC over the segments at tt, against 1.04 to 1.22 fC at trtol 1, so the
+  run keeps trtol 1 (9 CPU-minutes at tt). Alpha stays from the loop run, which now gives only
+  alpha; the pattern run's own alpha agrees within 0.0001.
+- **What the charge was** (design review C17). Every run below is the fixed-pattern deck at tt on
+  the extracted stage one of this layout, by ngspice outside CI, with the charge common to both
+  directions over the six segments (levels and x1 places):
+
+  | Run | tt | ff_hot |
+  | --- | --- | --- |
+  | as drawn, Q1 a StrongARM on x1 | 1.04 to 1.22 fC | 1.97 to 2.39 fC |
+  | schematic stage one | 0.75 to 0.89 fC | |
+  | Q1's inputs through ideal unity buffers (no kickback on x1) | 0.12 to 0.21 fC | |
+  | OTA1 bias 15 uA instead of 10 uA | -0.03 to 0.42 fC | 0.68 to 1.51 fC |
+  | OTA1 bias 20 uA | -0.10 to 0.50 fC | 0.14 to 0.77 fC |
+  | 5 kOhm and 0.5 pF in front of each Q1 input | 0.53 to 0.66 fC | |
+  | 2 fF from each Q1 input to the opposite latch drain | 1.01 to 1.26 fC | |
+  | 12.5 fF from clk_cmp to each side of x1 (cancels the kick's common mode) | 1.12 to 1.35 fC | |
+  | preamplifier in front of the latch (built) | 0.11 to 0.28 fC | 0.31 to 0.55 fC |
+
+  Probes of every branch at the virtual grounds (study copy of the extracted netlist with a 0 V
+  source per branch kind) put the part that reaches the virtual grounds in OTA1's input gates
+  (-0.48 fC), Roff (-0.07 fC), the steering switches (+0.08 fC) and the input path (+0.03 fC), and
+  the integrating capacitors' output plates carry about twice what their virtual-ground side
+  carries. The common charge is the part of Q1's kickback that follows x1: Q1 draws about 15 fC of
+  common mode from each side at every rising clock edge and returns it at the falling edge, and
+  about 16 fC per volt of x1 of it is differential (Q1 alone on ideal sources, tt). Transitions
+  happen at the ends of x1's swing, and OTA1's response to that kick depends on the bit it holds,
+  so the kick does not cancel between a transition and its quiet clocks. Cancelling the kick's
+  common mode or the drains' share through the gate-drain capacitance changed nothing, a faster
+  OTA1 helped at the cost of power and made the charge follow x1, and an RC in front of Q1 halved
+  it but delays what Q1 sees by 2.5 ns.
+- **Q1 is now a preamplifier and a latch** (`circuits/comparator1.sp`). An NMOS pair with a
+  13.5 kOhm tail and 10 kOhm loads (16 to 33 uA from ss_cold to ff_hot, gain 2.25 to 2.41, output
+  pole near 0.4 ns) takes the kickback on its own outputs, and x1 sees it only through the pair's
+  gate-drain capacitance; the latch's offset is divided by the gain. The model bench with it
+  (`signoff sim signoff/hebquill.toml model --corner tt,ss_cold,ff_hot`, outside CI) gave model_sndr
+  74.55, 74.43 and 72.63 dB, model_sndr_gain60 73.47, 72.28 and 72.83 dB, and model_overload's
+  worst from -6 to 0 dBFS 74.55, 74.43 and 70.76 dB at tt, ss_cold and ff_hot (at -6, -6 and
+  0 dBFS). The charge moved
+  by at most 0.009, 0.006 and 0.053 fC when the window started 2 ns earlier or later. At ff_hot it
+  is still 0.31 to 0.55 fC, above the 0.3 fC aimed at; the preamplifier's pole is not in the model.
