@@ -100,14 +100,15 @@ def test_integrator_ramp_short_of_the_range_fails():
 
 
 # DAC EDGES AND EDGE CHARGE
-def loop_waveforms(bits, delay_rise=7.7e-9, delay_fall=7.8e-9, dead=50e-12, extra=0.0, kick=0.0,
-                   step=38e-6):
-    """Sampling clock, retimed bit, steering gates and the half-circuit DAC current.
+def dac_waveforms(bits, rise=0.0, fall=0.0, kick=None, delay_rise=7.75e-9, delay_fall=7.75e-9,
+                  step=38e-6, dead=50e-12, dt=5e-12):
+    """Sampling clock, retimed bit, steering gates and the half-circuit DAC current of a pattern.
 
-    Each transition adds extra coulombs in the direction of the new bit, as a 1 ns rectangle just
-    after the edge, and every clock adds kick coulombs 2 ns after its sampling edge.
+    Each transition to +1 adds rise coulombs and each to -1 adds fall coulombs in the direction of
+    +1, as a 1 ns rectangle just after the edge. kick(bit, following) gives the coulombs of the
+    comparator's kick 1 ns after the sampling edge that ends a clock holding bit, when it decides
+    following; with a kick every clock also has one of its own bit 15 ns after its edge.
     """
-    dt = 2e-12
     first = PERIOD
     t = np.arange(0, first + (len(bits) + 1.5) * PERIOD, dt)
     clock = square_clock(t, first)
@@ -118,17 +119,19 @@ def loop_waveforms(bits, delay_rise=7.7e-9, delay_fall=7.8e-9, dead=50e-12, extr
     previous = -1
     for k, b in enumerate(bits):
         edge = first + k * PERIOD
-        after = t >= edge + 1e-9
-        bit_wave[after] = 2 * HALF * (b > 0)
-        current[(t >= edge + 1e-9) & (t < edge + 2e-9)] += kick / 1e-9
+        bit_wave[t >= edge + 1e-9] = 2 * HALF * (b > 0)
         if b != previous:
             middle = edge + (delay_rise if b > 0 else delay_fall)
             falling, rising = (gate0, gate1) if b > 0 else (gate1, gate0)
             falling[t >= middle - dead / 2] = 0.0
             rising[t >= middle + dead / 2] = 2 * HALF
             current[t >= middle] = b * step / 2
-            pulse = (t >= middle) & (t < middle + 1e-9)
-            current[pulse] += b * extra / 1e-9
+            current[(t >= middle) & (t < middle + 1e-9)] += (rise if b > 0 else fall) / 1e-9
+        if kick is not None:
+            current[(t >= edge + 15e-9) & (t < edge + 16e-9)] += 0.7e-15 * b / 1e-9
+            if k + 1 < len(bits):
+                after = edge + PERIOD + 1e-9
+                current[(t >= after) & (t < after + 1e-9)] += kick(b, bits[k + 1]) / 1e-9
         previous = b
     return t, clock, bit_wave, gate0, gate1, current
 
@@ -137,7 +140,7 @@ PATTERN = [-1, 1, -1, -1, 1, 1, -1, 1, -1, -1, 1, 1, -1, 1, 1, -1, -1, 1, -1, 1]
 
 
 def test_dac_edges_find_the_middle_of_each_dead_time():
-    t, clock, bit, gate0, gate1, _ = loop_waveforms(PATTERN)
+    t, clock, bit, gate0, gate1, _ = dac_waveforms(PATTERN, delay_rise=7.7e-9, delay_fall=7.8e-9)
     edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
     assert list(bits[: len(PATTERN)]) == PATTERN[: len(bits)]
     delays = (middles - edges)[1:]
@@ -158,46 +161,10 @@ def test_alpha_weighs_both_directions_alike():
 
 
 def test_steering_gates_moving_without_a_new_bit_fail():
-    t, clock, bit, gate0, gate1, _ = loop_waveforms(PATTERN)
+    t, clock, bit, gate0, gate1, _ = dac_waveforms(PATTERN, delay_rise=7.7e-9, delay_fall=7.8e-9)
     gate1 = np.where((t > PERIOD * 3.3) & (t < PERIOD * 3.4), 2 * HALF, gate1)
     with pytest.raises(extract.ExtractionError):
         extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
-
-
-def pattern_waveforms(bits, rise=0.0, fall=0.0, kick=None, delay=7.75e-9, step=38e-6, dead=50e-12,
-                      dt=5e-12):
-    """Sampling clock, retimed bit, steering gates and the half-circuit DAC current of a pattern.
-
-    Each transition to +1 adds rise coulombs and each to -1 adds fall coulombs in the direction of
-    +1, as a 1 ns rectangle just after the edge. kick(bit, following) gives the coulombs of the
-    comparator's kick 1 ns after the sampling edge that ends a clock holding bit, when it decides
-    following; every clock also has a kick of its own bit 15 ns after its edge.
-    """
-    first = PERIOD
-    t = np.arange(0, first + (len(bits) + 1.5) * PERIOD, dt)
-    clock = square_clock(t, first)
-    bit_wave = np.zeros_like(t)
-    gate0 = np.full_like(t, 2 * HALF)
-    gate1 = np.zeros_like(t)
-    current = np.full_like(t, -step / 2)
-    previous = -1
-    for k, b in enumerate(bits):
-        edge = first + k * PERIOD
-        bit_wave[t >= edge + 1e-9] = 2 * HALF * (b > 0)
-        if b != previous:
-            middle = edge + delay
-            falling, rising = (gate0, gate1) if b > 0 else (gate1, gate0)
-            falling[t >= middle - dead / 2] = 0.0
-            rising[t >= middle + dead / 2] = 2 * HALF
-            current[t >= middle] = b * step / 2
-            current[(t >= middle) & (t < middle + 1e-9)] += (rise if b > 0 else fall) / 1e-9
-        if kick is not None:
-            current[(t >= edge + 15e-9) & (t < edge + 16e-9)] += 0.7e-15 * b / 1e-9
-            if k + 1 < len(bits):
-                after = edge + PERIOD + 1e-9
-                current[(t >= after) & (t < after + 1e-9)] += kick(b, bits[k + 1]) / 1e-9
-        previous = b
-    return t, clock, bit_wave, gate0, gate1, current
 
 
 def unequal_kick(bit, following):
@@ -209,7 +176,7 @@ CYCLES = [-1, -1] + list(extract.PATTERN_BITS) * 4 + [-1, 1]
 
 @pytest.mark.parametrize("rise, fall", [(3e-15, -1e-15), (-1e-15, 3e-15), (1.2e-15, 1.2e-15)])
 def test_context_charges_recover_each_direction_under_unequal_kicks(rise, fall):
-    t, clock, bit, gate0, gate1, current = pattern_waveforms(CYCLES, rise, fall, unequal_kick)
+    t, clock, bit, gate0, gate1, current = dac_waveforms(CYCLES, rise, fall, unequal_kick)
     edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
     alpha = extract.edge_alpha(edges, bits, middles, PERIOD)
     for start in (2e-9, 4e-9, 6e-9):
@@ -228,7 +195,7 @@ def test_one_mean_kick_would_turn_the_bit_statistics_into_charge():
     # kick taken off every transition leaves about 1 fC where there is none; context by context
     # leaves none.
     skewed = [-1, -1] + [-1, -1, -1, -1, 1, -1, 1, 1, 1, -1, -1, 1] * 3 + [-1, -1]
-    t, clock, bit, gate0, gate1, current = pattern_waveforms(skewed, 0.0, 0.0, unequal_kick)
+    t, clock, bit, gate0, gate1, current = dac_waveforms(skewed, 0.0, 0.0, unequal_kick)
     edges, bits, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
     alpha = extract.edge_alpha(edges, bits, middles, PERIOD)
     clocks = range(2, 38)
@@ -243,14 +210,14 @@ def test_one_mean_kick_would_turn_the_bit_statistics_into_charge():
 @pytest.mark.parametrize("bits", [[-1, -1] + [-1, 1, 1, -1, -1, 1] * 5,   # no run of three
                                   [-1, -1] + [-1, -1, -1, 1, 1, 1] * 5])  # no lone bit
 def test_a_missing_context_fails(bits):
-    t, clock, bit, gate0, gate1, current = pattern_waveforms(bits, kick=unequal_kick)
+    t, clock, bit, gate0, gate1, current = dac_waveforms(bits, kick=unequal_kick)
     edges, found, middles = extract.dac_edges(t, clock, bit, gate0, gate1, HALF, PERIOD)
     with pytest.raises(extract.ExtractionError):
         extract.context_charges(t, current, edges, found, 0.25, PERIOD, [(3, len(bits) - 3)])
 
 
 def pattern_wave(bits, rise=1e-15, fall=2e-15):
-    t, clock, bit, gate0, gate1, current = pattern_waveforms(bits, rise, fall, unequal_kick)
+    t, clock, bit, gate0, gate1, current = dac_waveforms(bits, rise, fall, unequal_kick)
     ground = np.full_like(t, 0.3)
     x1 = np.zeros_like(t)
     return np.column_stack([t, clock, bit, gate0, gate1, current, -current, ground, ground, x1, x1])
