@@ -27,7 +27,7 @@ xdrvb db dsrcb vdd 0 sg13g2_buf_1
 * STAGE ONE, CODE 8, AND ITS LOADS
 * The amplifier holds the virtual grounds that the steering switches see, as in the modulator.
 xdut pinp pinn vref 0 d db vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
-xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 comparator1
+xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 strongarm
 xnext x1p x1n vref vdd vdd 0 0 vdd 0 0 0 ib2 x2p x2n x2p x2n vdd 0 stage2
 
 * DC PATH THROUGH R1

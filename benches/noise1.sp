@@ -21,7 +21,7 @@ rsn sn pinn 50
 xdut pinp pinn vref 0 vdd 0 vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
 
 * LOADS
-xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 comparator1
+xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 strongarm
 xnext x1p x1n vref vdd vdd 0 0 vdd 0 0 0 ib2 x2p x2n x2p x2n vdd 0 stage2
 
 * DC PATH THROUGH R1

@@ -28,7 +28,7 @@ vinjp0 cfp0 outp0 dc 0 ac 0
 vinjn0 cfn0 outn0 dc 0 ac 0
 iinjp0 0 cfp0 dc 0 ac 0
 iinjn0 0 cfn0 dc 0 ac 0
-xq0 cfp0 cfn0 vref vref 0 q0 qb0 vdd 0 comparator1
+xq0 cfp0 cfn0 vref vref 0 q0 qb0 vdd 0 strongarm
 ib20 ib20 0 10u
 xn0 cfp0 cfn0 vref vdd vdd 0 0 vdd 0 0 0 ib20 x2p0 x2n0 x2p0 x2n0 vdd 0 stage2
 
@@ -41,7 +41,7 @@ vinjpf cfpf outpf dc 0 ac 0
 vinjnf cfnf outnf dc 0 ac 0
 iinjpf 0 cfpf dc 0 ac 0
 iinjnf 0 cfnf dc 0 ac 0
-xqf cfpf cfnf vref vref 0 qf qbf vdd 0 comparator1
+xqf cfpf cfnf vref vref 0 qf qbf vdd 0 strongarm
 ib2f ib2f 0 10u
 xnf cfpf cfnf vref vdd vdd 0 0 vdd 0 0 0 ib2f x2pf x2nf x2pf x2nf vdd 0 stage2
 
@@ -67,7 +67,7 @@ ib1g ib1g 0 10u
 rspg spg pinpg 50
 rsng sng pinng 50
 xsg pinpg pinng vref1 0 vdd 0 vdd 0 0 0 ib1g outpg outng outpg outng vdd 0 stage1
-xqg outpg outng vref vref 0 qg qbg vdd 0 comparator1
+xqg outpg outng vref vref 0 qg qbg vdd 0 strongarm
 xr12pg outpg vg0 0 rppd w=1u l={r12_l}
 xr12ng outng vg0 0 rppd w=1u l={r12_l}
 efbg fsg 0 outng outpg 1

@@ -40,7 +40,7 @@ bq1p q1ps 0 v={vref + v(drive)/2}
 bq1n q1ns 0 v={vref - v(drive)/2}
 rq1p q1ps q1p {rsource}
 rq1n q1ns q1n {rsource}
-xq1 q1p q1n vref vref clk_cmp d1 d1b vdd 0 comparator1
+xq1 q1p q1n vref vref clk_cmp d1 d1b vdd 0 strongarm
 
 * STAGE-TWO FLASH
 * Thresholds follow vdd and sit on the 0.6 V common mode of the OTA outputs. The references see

@@ -10,7 +10,7 @@ xstage1 vinp vinn vref test y1r y1rb trim1_3 trim1_2 trim1_1 trim1_0 ib1 x1p x1n
 xstage2 x1p x1n vref y2_3 y2_2 y2_1 y2_0 trim2_3 trim2_2 trim2_1 trim2_0 ib2 x2p x2n x2p x2n vdd vss stage2
 
 * STAGE-ONE QUANTIZER
-xq1 x1p x1n vref vref clk_cmp q1 q1b vdd vss comparator1
+xq1 x1p x1n vref vref clk_cmp q1 q1b vdd vss strongarm
 
 * STAGE-TWO FLASH REFERENCES
 * Thresholds wanted at +-0.042 and +-0.125 of vdd differential. The ladder's middle is tied to vref,

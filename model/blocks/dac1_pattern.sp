@@ -31,7 +31,7 @@ ib1 ib1 0 10u
 xs1 pinp pinn vref 0 y1 y1b vdd 0 0 0 ib1 x1p x1n cfp cfn vdd 0 stage1
 vcp cfp x1p 0
 vcn cfn x1n 0
-xq1 x1p x1n q1refp q1refn clk_cmp q1 q1b vdd 0 comparator1
+xq1 x1p x1n q1refp q1refn clk_cmp q1 q1b vdd 0 strongarm
 xret clk clk_cmp q1 q1b q23 q22 q21 q20 y1pin y1 y1b y23 y22 y21 y20 vdd 0 retimer
 
 * LOADS

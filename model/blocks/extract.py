@@ -69,16 +69,16 @@ DECK_LIST = (
     # In the order they start once what they need has run: the fixed-pattern run is the longest.
     Deck("resistances", ("stage1", "stage2")),
     Deck("capacitance1", ("stage1",)),
-    Deck("dac1_pattern", ("stage1", "comparator1", "strongarm", "retimer"), needs=("resistances", "capacitance1")),
-    Deck("stage1_loop", ("stage1", "comparator1", "strongarm", "retimer"), needs=("resistances",)),
+    Deck("dac1_pattern", ("stage1", "strongarm", "retimer"), needs=("resistances", "capacitance1")),
+    Deck("stage1_loop", ("stage1", "strongarm", "retimer"), needs=("resistances",)),
     Deck("capacitance2", ("stage2",)),
     Deck("flash", ("stage2", "strongarm"), needs=("resistances", "capacitance2")),
-    Deck("integrator", ("stage1", "comparator1", "strongarm"), needs=("resistances", "capacitance1")),
-    Deck("ota1", ("stage1", "stage2", "comparator1", "strongarm")),
+    Deck("integrator", ("stage1", "strongarm"), needs=("resistances", "capacitance1")),
+    Deck("ota1", ("stage1", "stage2", "strongarm")),
     Deck("ota2", ("stage2", "strongarm")),
-    Deck("noise1", ("stage1", "stage2", "comparator1", "strongarm")),
+    Deck("noise1", ("stage1", "stage2", "strongarm")),
     Deck("jitter", ("retimer",)),
-    Deck("q1_threshold", ("comparator1", "strongarm")),
+    Deck("q1_threshold", ("strongarm")),
 )
 
 

@@ -36,7 +36,7 @@ xdrvb d1b dsrcb vdd 0 sg13g2_buf_4   ; the complement rail, driven alike
 * The quantizer's clock is held low, so it only loads x1.
 ib1 ib1 0 10u
 xs1 pinp pinn vref 0 d1 d1b vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
-xq1 x1p x1n vref vref 0 q1 q1b vdd 0 comparator1
+xq1 x1p x1n vref vref 0 q1 q1b vdd 0 strongarm
 xr12p x1p vg0 0 rppd w=1u l={r12_l}
 xr12n x1n vg0 0 rppd w=1u l={r12_l}
 

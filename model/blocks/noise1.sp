@@ -19,7 +19,7 @@ rsn sn pinn 50
 
 * STAGE ONE, D1 HIGH, CODE 8, WITH ITS LOADS
 xs1 pinp pinn vref 0 vdd 0 vdd 0 0 0 ib1 x1p x1n x1p x1n vdd 0 stage1
-xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 comparator1
+xq1 x1p x1n vref vref 0 q1 qb1 vdd 0 strongarm
 xs2 x1p x1n vref vdd vdd 0 0 vdd 0 0 0 ib2 x2p x2n x2p x2n vdd 0 stage2
 
 * DC PATH THROUGH R1

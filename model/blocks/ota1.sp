@@ -29,7 +29,7 @@ vinjp cfp outp dc 0 ac 0
 vinjn cfn outn dc 0 ac 0
 iinjp 0 cfp dc 0 ac 0
 iinjn 0 cfn dc 0 ac 0
-xq1 cfp cfn vref vref 0 q1 qb1 vdd 0 comparator1
+xq1 cfp cfn vref vref 0 q1 qb1 vdd 0 strongarm
 ib2 ib2 0 10u
 xs2 cfp cfn vref vdd vdd 0 0 vdd 0 0 0 ib2 x2p x2n x2p x2n vdd 0 stage2
 
@@ -48,7 +48,7 @@ ib1g ib1g 0 10u
 rspg spg pinpg 50
 rsng sng pinng 50
 xs1g pinpg pinng vref 0 vdd 0 vdd 0 0 0 ib1g outpg outng outpg outng vdd 0 stage1
-xq1g outpg outng vref vref 0 q1g qb1g vdd 0 comparator1
+xq1g outpg outng vref vref 0 q1g qb1g vdd 0 strongarm
 xr12pg outpg vg0 0 rppd w=1u l={r12_l}
 xr12ng outng vg0 0 rppd w=1u l={r12_l}
 efbg fsg 0 outng outpg 1

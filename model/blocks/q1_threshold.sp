@@ -22,7 +22,7 @@ ep ps vref difference 0 0.5
 en ns vref difference 0 -0.5
 rp ps x1p 500
 rn ns x1n 500
-xq1 x1p x1n vref vref clk_cmp q1 q1b vdd 0 comparator1
+xq1 x1p x1n vref vref clk_cmp q1 q1b vdd 0 strongarm
 cq1 q1 0 5f   ; retiming latch input
 
 .options klu

@@ -16,7 +16,7 @@ retiming edge and the OTAs' finite bandwidth included (`synth/synthesize.py`).
   (CM 0.3 V)                    | OTA1, C1  |--- x1 ---+-------+       | OTA2, C2  |--- x2 --+
  vcm --R1 replica--[test gate]--+ (trim1)   |          |  Rcm to vss --+ (trim2)   |         |
  Roff idle offset --------------+           |          v               |           |         v
- DAC1, one element -------------+           Q1, preamp + StrongARM DAC2, four elements   Q2, four StrongARMs
+ DAC1, one element -------------+                 Q1, StrongARM    DAC2, four elements   Q2, four StrongARMs
         ^                                              |                   ^                  |
         +------------- y1 <-- retimed ~T/4 after the sampling edge <-------+------- y2[3:0] <-+
  y1, y2[3:0] --> cancellation: (H1 y1 + H2 y2 - offset) / input gain --> output
@@ -34,7 +34,6 @@ nets.
 | cap_trim | top bot t3 t2 t1 t0 vdd vss | C_mid (0.745 + 0.034 code), series switch at the virtual ground, shunt when off |
 | dac_switch | d dn a b outp outn vdd vss | one NRZ element's steering switches, break before make from a complementary pair of inputs, resistors outside |
 | strongarm | inp inn refp refn clk q qb vdd vss | StrongARM with signal and reference pairs, SR latch |
-| comparator1 | inp inn refp refn clk q qb vdd vss | Q1: resistively loaded NMOS preamplifier, gain about 2.4, in front of a StrongARM, so its kickback stays off x1 |
 | retimer | clk clk_cmp d1 d1b d2_3..d2_0 y1 y1r y1rb y2_3..y2_0 vdd vss | clock buffer, RC delay line, six retiming latches (Q1's decision and its complement for DAC1), the y1 pin's buffer |
 | bias | ib1 ib2 vdd vss | beta multiplier with level-sensing start-up, 10 uA sinks |
 | test_switch | test vref vcm ap an gp gn run vdd vss | vref/2 divider, the replica pair's gates, series NMOS control |

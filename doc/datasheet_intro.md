@@ -2,10 +2,10 @@
 
 Hebquill is a sensor ADC channel for IHP SG13G2: a continuous-time 1-1 cascaded sigma-delta
 modulator that samples at 32 MHz and converts a 250 kHz band (OSR 64). The analog top, hebquill,
-holds both loop stages, the five StrongARM quantizers (Q1 behind a preamplifier), the retimer and
-the bias, and delivers the stage-one bit y1 and the stage-two thermometer code y2. The
-cancellation logic, hebquill_dsp, combines them into one output word a clock. Full scale is 0.6 V
-peak differential, equal to the reference, and 0 dBFS is a sine of that amplitude.
+holds both loop stages, the five StrongARM quantizers, the retimer and the bias, and delivers the
+stage-one bit y1 and the stage-two thermometer code y2. The cancellation logic, hebquill_dsp,
+combines them into one output word a clock. Full scale is 0.6 V peak differential, equal to the
+reference, and 0 dBFS is a sine of that amplitude.
 
 Stage one is a first-order loop with a 1-bit quantizer and a 1-bit NRZ DAC. Stage two integrates
 stage one's output x1 through a single resistor, and has a 5-level flash and a DAC of four
