@@ -313,8 +313,8 @@ Review of the corners and model landings
      - ``tests/test_extract.py`` (synthetic currents with a known charge per direction, kicks that
        differ by bit and next decision, both orders, a missing context, a run that left its pattern
        or ended early). The model bench prints the charge per segment, its spread and its move with
-       the window start (``.ci/run`` lists them per corner): 0.009, 0.006 and 0.053 fC of move at
-       tt, ss_cold and ff_hot (``signoff sim`` of the model, outside CI; design notes, DAC1's edge
+       the window start, and ``.ci/run`` lists them per corner; moves of 0.04, 0.05 and 0.08 fC at
+       most at tt, ss_cold and ff_hot in runs of the deck outside CI (design notes, DAC1's edge
        charge).
    * - C14
      - high
@@ -340,11 +340,12 @@ Review of the corners and model landings
      - high
      - The edge charge common to both directions, about 1.1 fC at tt and 2.0 fC at ff_hot, costs the
        model 3 to 8 dB.
-     - It was Q1's kickback on x1, the part of it that follows x1 (buffering Q1's inputs with ideal
-       sources took 1.04 to 1.22 fC to 0.12 to 0.21 fC at tt). Q1 is now a preamplifier (gain about
-       2.4, about 20 uA) in front of the StrongARM latch (``circuits/comparator1.sp``). Faster OTA1,
-       a series RC at Q1, neutralizing capacitors and cancelling the kick's common mode were tried
-       first (design notes, DAC1's edge charge).
-     - The fixed-pattern run: 0.11 to 0.28 fC at tt, -0.04 to 0.21 fC at ss_cold and 0.31 to 0.55 fC
-       at ff_hot (1.04 to 1.22, 0.54 to 0.74 and 1.97 to 2.39 fC before). Rows model_sndr,
-       model_sndr_gain60 and model_overload at every corner.
+     - Its path is Q1's kickback on x1, the part of it that follows x1: with Q1's inputs buffered by
+       ideal sources the fixed-pattern run read 0.12 to 0.21 fC at tt against 1.04 to 1.22 fC. Not
+       cut in the circuit: faster OTA1, an RC in front of Q1, neutralizing capacitors and cancelling
+       the kick's common mode fell short, and a preamplifier in front of the latch cut it to 0.11 to
+       0.55 fC over the corners but multiplied the long runs' Newton solves and was taken back
+       (design notes, DAC1's edge charge).
+     - The fixed-pattern run prints the charge at every corner in CI; rows model_sndr,
+       model_sndr_gain60 and model_overload stay in ``signoff/pending`` with their figures, cause
+       and attempts.

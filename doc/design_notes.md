@@ -816,7 +816,7 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   | 5 kOhm and 0.5 pF in front of each Q1 input | 0.53 to 0.66 fC | |
   | 2 fF from each Q1 input to the opposite latch drain | 1.01 to 1.26 fC | |
   | 12.5 fF from clk_cmp to each side of x1 (cancels the kick's common mode) | 1.12 to 1.35 fC | |
-  | preamplifier in front of the latch (built) | 0.11 to 0.28 fC | 0.31 to 0.55 fC |
+  | preamplifier in front of the latch (taken back, see below) | 0.11 to 0.28 fC | 0.31 to 0.55 fC |
 
   Probes of every branch at the virtual grounds (study copy of the extracted netlist with a 0 V
   source per branch kind) put the part that reaches the virtual grounds in OTA1's input gates
@@ -830,13 +830,20 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   common mode or the drains' share through the gate-drain capacitance changed nothing, a faster
   OTA1 helped at the cost of power and made the charge follow x1, and an RC in front of Q1 halved
   it but delays what Q1 sees by 2.5 ns.
-- **Q1 is now a preamplifier and a latch** (`circuits/comparator1.sp`). An NMOS pair with a
-  13.5 kOhm tail and 10 kOhm loads (16 to 33 uA from ss_cold to ff_hot, gain 2.25 to 2.41, output
-  pole near 0.4 ns) takes the kickback on its own outputs, and x1 sees it only through the pair's
-  gate-drain capacitance; the latch's offset is divided by the gain. The model bench with it
-  (`signoff sim signoff/hebquill.toml model --corner tt,ss_cold,ff_hot`, outside CI) gave model_sndr
-  74.55, 74.43 and 72.63 dB, model_sndr_gain60 73.47, 72.28 and 72.83 dB, and model_overload's
-  worst from -6 to 0 dBFS 74.55, 74.43 and 70.76 dB at tt, ss_cold and ff_hot (at -6, -6 and
-  0 dBFS). The charge moved
-  by at most 0.009, 0.006 and 0.053 fC when the window started 2 ns earlier or later. At ff_hot it
-  is still 0.31 to 0.55 fC, above the 0.3 fC aimed at; the preamplifier's pole is not in the model.
+- **A preamplifier in front of Q1 cut the charge but was taken back** (attempt 5 on the common
+  charge). An NMOS pair with a 13.5 kOhm tail and 10 kOhm loads (16 to 33 uA from ss_cold to
+  ff_hot, gain 2.25 to 2.41, output pole near 0.4 ns) took the latch's kickback on its own outputs.
+  The fixed-pattern run then read 0.11 to 0.28 fC at tt, -0.04 to 0.21 fC at ss_cold and 0.31 to
+  0.55 fC at ff_hot, and the model bench (`signoff sim signoff/hebquill.toml model --corner
+  tt,ss_cold,ff_hot`, outside CI) met model_sndr (74.55, 74.43, 72.63 dB), model_sndr_gain60 (73.47,
+  72.28, 72.83 dB) and model_overload (worst 74.55, 74.43, 70.76 dB) at tt, ss_cold and ff_hot; the
+  OTA1 loop, noise, quantizer, bias and DAC edge benches met every row at the three corners and
+  temperatures. But the long runs became far dearer: under the probe's counter the modulator deck at
+  tt took 27,027 Newton solves to 1.2 us, 10,828 of them from 1.1 to 1.2 us where the clock starts,
+  against 6,938 and about 840 on the same deck without it, and in a CI check of that commit (bf923e2,
+  stopped after 90 minutes) no long run had finished after 3,100 CPU-seconds, where a test-mode run
+  had taken 2,340 to 2,440. The runs would have passed the benches' 110-minute guard and CI's limit,
+  so Q1 is the StrongARM alone again, and model_sndr, model_sndr_gain60 and model_overload stay
+  pending with this circuit's charge. Why the preamplifier multiplies the solves is not known yet;
+  its resistive loads hold the latch's 0.4 V kick for 0.4 ns on 40 fF nodes that the step pacer's
+  windows do not cover.
