@@ -718,8 +718,9 @@ at the resolution of one run and holds only on the averaged figures.
 
 ## Block runs for the model
 
-The model takes its parameters from eleven short ngspice runs that `model/blocks/extract.py` makes
-at each corner, with stage one extracted and the other cells schematic. They took 300 to 390
+The model takes its parameters from short ngspice runs that `model/blocks/extract.py` makes at
+each corner, with stage one extracted and the other cells schematic (eleven at first, twelve since
+DAC1's edge charge has a fixed-pattern run of its own). They took 300 to 390
 CPU-seconds a corner in trial runs at tt, ss_cold and ff_hot; `stage1_loop` (alpha and the DAC1
 edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
 
@@ -775,15 +776,10 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   -6 dBFS at tt, ss_cold and ff_hot (71.20, 62.65 and 62.76 dB in CI with trtol 7); with the edge
   charge at zero it gave 75.18 dB at ss_cold. What is left follows the input level, about 2 fC
   per FS at tt and ss_cold and 4 fC per FS at ff_hot.
-- **The edge-charge estimate is still weak.** Each level gives three or four transitions of each
-  direction, whose residuals spread by up to 5 fC, and they drift through a level (at ff_hot and
-  +0.4 FS the falls read 74.4, 75.2 and 75.9 fC). The clocks without a transition, whose mean is
-  taken off as the clock-edge kick, are not alike: at zero input they read +0.2 fC with the bit
-  held at +1 and +0.8 fC at -1 at tt (0.0 and 1.3 fC at ff_hot), and the first such clock after a
-  transition reads about 1 fC below the second, so part of a transition's charge spills into the
-  next clock. At +-0.4 FS only one sign of quiet clock occurs, so the kick taken off follows the
-  level, and that alone makes a charge that follows the level. The estimate needs more clocks per
-  level and a kick for each bit, with the spill counted in the transition; this is not built.
+- **The edge-charge estimate was weak.** Few transitions per level, quiet clocks that differ by
+  bit and next decision, and at +-0.4 FS only one sign of quiet clock, so the kick taken off
+  followed the level. The loop run now gives only alpha, and the charge comes from fixed decision
+  patterns (see DAC1's edge charge).
 
 ## DAC1's edge charge
 
@@ -847,3 +843,9 @@ edge charge, 121 to 141 s) and `flash` (80 to 121 s) are the largest.
   pending with this circuit's charge. Why the preamplifier multiplies the solves is not known yet;
   its resistive loads hold the latch's 0.4 V kick for 0.4 ns on 40 fF nodes that the step pacer's
   windows do not cover.
+- **The committed circuit in CI** (CI check of commit 29f4522, Q1 the StrongARM alone): the
+  fixed-pattern run read 1.17 to 1.36 fC at tt, 0.54 to 0.73 fC at ss_cold and 1.98 to 2.41 fC at
+  ff_hot over the six segments (x1 from -0.155 to +0.118 V), spread 0.19, 0.19 and 0.44 fC, and
+  moved by at most 0.045, 0.054 and 0.084 fC with the window start. The model gave model_sndr 69.78,
+  73.48 and 64.24 dB, model_sndr_gain60 69.55, 71.84 and 64.52 dB and model_overload 61.91, 67.36
+  and 57.22 dB (each at 0 dBFS) at tt, ss_cold and ff_hot; the three rows stay pending.
