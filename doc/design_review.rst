@@ -313,9 +313,9 @@ Review of the corners and model landings
      - ``tests/test_extract.py`` (synthetic currents with a known charge per direction, kicks that
        differ by bit and next decision, both orders, a missing context, a run that left its pattern
        or ended early). The model bench prints the charge per segment, its spread and its move with
-       the window start, and ``.ci/run`` lists them per corner; moves of 0.04, 0.05 and 0.08 fC at
-       most at tt, ss_cold and ff_hot in runs of the deck outside CI (design notes, DAC1's edge
-       charge).
+       the window start, and ``.ci/run`` lists them per corner; in the CI check of commit 29f4522 the
+       charge moved by at most 0.045, 0.054 and 0.084 fC at tt, ss_cold and ff_hot (design notes,
+       DAC1's edge charge).
    * - C14
      - high
      - CI took 97 minutes and 704 CPU-minutes on 8 cores, about 352 minutes on 2 cores.
