@@ -121,10 +121,10 @@ stopped (schematic with stage one extracted).
 ## Results
 
 The table below and `doc/datasheet.md` are written by `make datasheet` from the sign-off output of
-one `.ci/run` on a clean clone of commit 59430fd (`build/signoff/hebquill`), which ended with
-SIGNOFF OPEN for hebquill and SIGNOFF PASS for stage one in 90.3 minutes and 664.1 CPU-minutes on
-8 cores, with no long run stopped. Twelve single-threaded ngspice runs outside CI (the ten extra
-mismatch draws and two runs at half the step bounds) shared the machine at the lowest priority. Later commits change only the documents. The datasheet prints every
+one `.ci/run` on a clean clone of commit 29f4522 (`build/signoff/hebquill`), which ended with
+SIGNOFF OPEN for hebquill and SIGNOFF PASS for stage one in 84.8 minutes and 647.9 CPU-minutes on
+8 cores, with no long run stopped. Later commits change only the documents and the pending list's
+reasons. The datasheet prints every
 row at each corner with its margin and the run that made it, and each figure names its netlist:
 model, schematic, or stage one extracted. The noise figures are estimates from .noise. Rows not met
 stand in `signoff/pending` with their reasons.
@@ -147,9 +147,9 @@ stand in `signoff/pending` with their reasons.
 | modulator averaged DC error with device mismatch, typical corner, transistors | at most 1 %FS | 0.3796 %FS | tt, sample 2 | met | stage1 extracted, rest schematic |
 | analog power from VDD and VREF while converting, transistors | at most 1.6 mW | 1.005 mW | tt, 27 C | met | stage1 extracted, rest schematic |
 | model against transistors on the averaged DC output | at most 0.5 %FS | | | not measured | |
-| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 64.5 dB | ff_hot, 105 C | missed | model |
-| SNDR stretch, model | at least 75 dB | 64.5 dB | ff_hot, 105 C | missed, stretch goal | model |
-| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -80.41 dBFS | ff_hot, 105 C | met | model |
+| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 64.24 dB | ff_hot, 105 C | missed | model |
+| SNDR stretch, model | at least 75 dB | 64.24 dB | ff_hot, 105 C | missed, stretch goal | model |
+| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -80.17 dBFS | tt, 27 C | met | model |
 | cancellation logic, self-checking bench against the model | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
 | cancellation logic, outputs known after reset in Icarus | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 18.98 ns | tt, no corner | met | OpenROAD flow |
@@ -172,9 +172,9 @@ stand in `signoff/pending` with their reasons.
 | retimed decisions against a 150 mV input right after a 0.5 mV decision, both signs, every comparator | at most 0 | 0 | tt, -40 C | met | schematic |
 | stage-one trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 2 | ss_cold, -40 C | met | model |
 | stage-two trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 13 | ff_hot, 105 C | met | model |
-| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 64.85 dB | ff_hot, 105 C | missed | model |
-| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 58.62 dB | ff_hot, 105 C | missed | model |
-| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.1648 V | ff_hot, 105 C | met | model |
+| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 64.52 dB | ff_hot, 105 C | missed | model |
+| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 57.22 dB | ff_hot, 105 C | missed | model |
+| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.1581 V | ff_hot, 105 C | met | model |
 | jitter of the retimed DAC edge, estimate from .noise on the delay line | at most 2e-12 s | 1.488e-12 s | ss_cold, -40 C | met | model |
 <!-- end of results -->
 
