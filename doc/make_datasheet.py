@@ -735,7 +735,10 @@ def build(args):
                      "Each row is printed at each of its corners with the worst value there, its margin to "
                      "the limit (positive when met), the netlist that gave it and the run. A stretch row "
                      "follows the row of the same figure and gates nothing. The noise rows are estimates from "
-                     ".noise. A row counts as missed if any of its values misses.",
+                     ".noise. The loop rows are measured on each stage alone, with its OTA biased by an ideal "
+                     "10 uA source in place of the bias block. In the analog top the bias block's current "
+                     "moves with the corner, and OTA2's common-mode margin at ss_cold and 105 C is lower than "
+                     "printed. A row counts as missed if any of its values misses.",
                      "", "| Run | Folder |", "| --- | --- |",
                      *[f"| {name} | `{shown(folder)}` |" for folder, name in names.items()], ""]
     if absent:

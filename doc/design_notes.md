@@ -294,10 +294,13 @@ and -40 C, and sf and fs transistors for the comparators and the DAC switch. Eac
 runs at -40, 27 and 105 C where its row asks, with stage one extracted and the other cells as
 schematics. The first table is from the run on the circuit with x2's 0.1 V unit and the long runs'
 step pacer (`make crossed`, outside CI, at `-j 2`, while the long runs of the final evaluation
-shared the machine). Every row is met; noise1_stretch, the 25 uV stretch goal, reads 21.88 to
-29.60 uV and misses it at six of the nine points, as at the locked corners. The second table is
-the run on commit a57b329 (the two-rail DAC1, the vref-centred ladder and the CMFB mend of C10),
-and the third is the first run, before the CMFB mend, which the notes after it discuss.
+shared the machine). Every row is met on the block benches, whose OTAs are biased by an ideal
+10 uA source. In the analog top, with the bias block's own current, OTA2's common-mode loop at
+slow transistors with fast passives, 1.08 V and 105 C fails: it rings after a kick, close to
+oscillation. noise1_stretch, the 25 uV stretch goal, reads 21.88 to 29.60 uV and misses it at six
+of the nine points, as at the locked corners. The second table is the run on commit a57b329 (the
+two-rail DAC1, the vref-centred ladder and the CMFB mend of C10), and the third is the first run,
+before the CMFB mend, which the notes after it discuss.
 
 | Row | Limit | Worst, final circuit | Where | Result |
 | --- | --- | --- | --- | --- |
@@ -306,7 +309,7 @@ and the third is the first run, before the CMFB mend, which the notes after it d
 | ota1_cm_pm | at least 55 deg | 61.03 deg | fast passives cold, -40 C | met |
 | ota2_gain | at least 60 dB | 70.88 dB | slow with fast passives, 105 C | met |
 | ota2_pm | at least 55 deg | 82.93 deg | fast passives cold, 105 C | met |
-| ota2_cm_pm | at least 55 deg | 58.15 deg | slow with fast passives, -40 C | met |
+| ota2_cm_pm | at least 55 deg | 58.15 deg | slow with fast passives, -40 C | met on an ideal 10 uA bias, fails in the analog top at 1.08 V, 105 C |
 | noise1 (estimate) | at most 40 uV | 29.60 uV | fast with slow passives, 105 C | met |
 | quantizer | at most 4 ns | 1.337 ns | slow with fast passives, -40 C | met |
 | quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
@@ -320,7 +323,7 @@ and the third is the first run, before the CMFB mend, which the notes after it d
 | ota1_gain | at least 60 dB | 69.21 dB | slow with fast passives, 105 C | met |
 | ota1_pm | at least 55 deg | 66.68 deg | fast passives cold, 105 C | met |
 | ota1_cm_pm | at least 55 deg | 61.01 deg | fast passives cold, -40 C | met |
-| ota2_gain, ota2_pm, ota2_cm_pm | 60 dB, 55 deg, 55 deg | 70.89 dB, 84.48 deg, 58.14 deg | slow with fast passives at 105 C; fast passives cold at 105 C; slow with fast passives at -40 C | met in all nine runs with the bench's node shunt below (8 of 9 before) |
+| ota2_gain, ota2_pm, ota2_cm_pm | 60 dB, 55 deg, 55 deg | 70.89 dB, 84.48 deg, 58.14 deg | slow with fast passives at 105 C; fast passives cold at 105 C; slow with fast passives at -40 C | met in all nine runs on the bench's ideal 10 uA bias, with its node shunt below (8 of 9 before) |
 | noise1 (estimate) | at most 40 uV | 29.59 uV | fast with slow passives, 105 C | met |
 | quantizer | at most 4 ns | 1.337 ns | slow with fast passives, -40 C | met |
 | quantizer_recovery | 0 | 0 | every crossed corner, sf, fs | met |
@@ -337,10 +340,12 @@ and the third is the first run, before the CMFB mend, which the notes after it d
   it. KLU reported the matrix singular at the models' internal nodes (a PSP noise node, a
   resistor's inner node in OTA2's bias string), which float while the bias strings carry no
   current. The bench now puts a 1e11 ohm shunt on every node, as the long benches do, and the
-  fallback then finds the point: `signoff sim` of ota2_loop met every row at all nine crossed runs
-  (worst 70.89 dB, 84.48 deg, 58.14 deg CM) and at the nine locked ones (worst gain 72.85 dB at
-  ss_cold, 105 C, as in CI before the shunt). A starting point by .nodeset was tried first: it
-  passed at fast passives and -40 C but lost the point at tt, 27 C.
+  fallback then finds the point: `signoff sim` of ota2_loop, on its ideal 10 uA bias, met every
+  row at all nine crossed runs (worst 70.89 dB, 84.48 deg, 58.14 deg CM) and at the nine locked
+  ones (worst gain 72.85 dB at ss_cold, 105 C, as in CI before the shunt); in the analog top its
+  common-mode loop fails at slow transistors with fast passives, 1.08 V and 105 C (above). A
+  starting point by .nodeset was tried first: it passed at fast passives and -40 C but lost the
+  point at tt, 27 C.
 
 | Row | Limit | Worst, first run | Where | Result |
 | --- | --- | --- | --- | --- |
