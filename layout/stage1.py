@@ -398,7 +398,9 @@ trim_array(X0 + CAP_PITCH / 2, y_arr_n, -1, "n", "cfp", "sn", channel_t)
 
 # AMPLIFIER
 # NMOS row: bias diode, CMFB tail, the load pair in common centroid (ABBA BAAB of four pieces each),
-# cascodes, second-stage devices and the CMFB pair. Its drops rise into channel B on Metal2.
+# cascodes, second-stage devices and the CMFB pair. Its drops rise into channel B on Metal2. Substrate
+# taps sit between every two load pieces, since no part of an N+ diffusion may lie more than 20 um
+# from one.
 y_nb = snap(y_arr_n + FIXED + 3.0, 0.01)
 LOAD = {"A": ("n", 12, 4, 2, "vss", "vbn", "d3"), "B": ("n", 12, 4, 2, "vss", "vbn", "d4")}
 INPUT = {"A": ("p", OTA["wi"] / 4, 1.2, 6, "tail", "sp", "o1n"), "B": ("p", OTA["wi"] / 4, 1.2, 6, "tail", "sn", "o1p")}
@@ -408,9 +410,13 @@ nbrow, nb_end = row([
     ("n", 12, 4, 2, "vss", "vbn", "vbn"),
     ("n", 24, 4, 4, "vss", "vbn", "ctail"),
     ("ptap", "vss"),
-    *(LOAD[piece] for piece in CENTROID[:4]),
+    *(LOAD[piece] for piece in CENTROID[:2]),
     ("ptap", "vss"),
-    *(LOAD[piece] for piece in CENTROID[4:]),
+    *(LOAD[piece] for piece in CENTROID[2:4]),
+    ("ptap", "vss"),
+    *(LOAD[piece] for piece in CENTROID[4:6]),
+    ("ptap", "vss"),
+    *(LOAD[piece] for piece in CENTROID[6:]),
     ("ptap", "vss"),
     ("n", 32, 0.5, 8, "d3", "vbc", "o1n"),
     ("n", 32, 0.5, 8, "d4", "vbc", "o1p"),

@@ -277,6 +277,15 @@ showed them.
   18,017) and the CPU time fell from 679 s to 486 s, with x1 and x2 common modes within 10 uV.
   One mismatch draw per device also matches the schematic, where every finger of the extraction
   drew its own.
+- **Substrate ties between every two load pieces.** The kit allows no part of an N+ diffusion in the
+  p-well to lie more than 20 um from a substrate tie (LU.b). OTA1's load pieces are 12/4 um devices
+  about 9 um long, so a group of four between two ties leaves the middle pieces' far ends beyond 20
+  um. The amplifier's NMOS row has a tie between every two pieces, as its PMOS row has between the
+  input pieces. The kit's deck, as the sign-off DRC runs it, flags only a diffusion that lies wholly
+  beyond 20 um of every tie, and would not catch a piece that is only partly beyond; an exact
+  distance measurement on the drawn GDS (a one-off script outside the repository) puts every part of
+  N+ diffusion within 17.7 um of a tie and every part of P+ diffusion in the n-wells within 15.9 um
+  of a well tie.
 - **The DAC edge bench is slow on the extracted stage one.** Its operating point needs gmin
   stepping, and a run took from about 7 to 27 minutes of wall time on the loaded machine, against
   about a minute on the schematic. It holds the rows, but it is no longer a short bench for the
