@@ -121,10 +121,11 @@ stopped (schematic with stage one extracted).
 ## Results
 
 The table below and `doc/datasheet.md` are written by `make datasheet` from the sign-off output of
-one `.ci/run` on a clean clone of commit 29f4522 (`build/signoff/hebquill`), which ended with
-SIGNOFF OPEN for hebquill and SIGNOFF PASS for stage one in 84.8 minutes and 647.9 CPU-minutes on
-8 cores, with no long run stopped. Later commits change only the documents and the pending list's
-reasons. The datasheet prints every
+one `.ci/run` on a clean clone of commit 5654ee5 (`build/signoff/hebquill`), with no long run
+stopped. That run ended with SIGNOFF FAIL for hebquill, because the pending list still held
+flash_decisions, which it met at every corner; every other row that failed was listed. CI
+therefore stopped before stage one's sign-off and before printing its time. Later commits change
+only the documents and the pending list. The datasheet prints every
 row at each corner with its margin and the run that made it, and each figure names its netlist:
 model, schematic, or stage one extracted. The noise figures are estimates from .noise. Rows not met
 stand in `signoff/pending` with their reasons.
@@ -133,8 +134,8 @@ stand in `signoff/pending` with their reasons.
 | Row | Limit | Worst | Where | Status | Netlist |
 | --- | --- | --- | --- | --- | --- |
 | OTA1 DC gain in its integrator loop | at least 60 dB | 72.214 dB | ss_cold, 105 C | met | stage1 extracted, rest schematic |
-| OTA1 differential loop phase margin in its integrator loop | at least 55 deg | 66.263 deg | ff_hot, 105 C | met | stage1 extracted, rest schematic |
-| OTA1 common-mode feedback loop phase margin | at least 55 deg | 60.33 deg | ff_hot, -40 C | met | stage1 extracted, rest schematic |
+| OTA1 differential loop phase margin in its integrator loop | at least 55 deg | 66.264 deg | ff_hot, 105 C | met | stage1 extracted, rest schematic |
+| OTA1 common-mode feedback loop phase margin | at least 55 deg | 60.356 deg | ff_hot, -40 C | met | stage1 extracted, rest schematic |
 | OTA2 DC gain in its integrator loop | at least 60 dB | 72.848 dB | ss_cold, 105 C | met | schematic |
 | OTA2 differential loop phase margin in its integrator loop | at least 55 deg | 82.54 deg | ff_hot, 105 C | met | schematic |
 | OTA2 common-mode feedback loop phase margin | at least 55 deg | 57.591 deg | ff_hot, -40 C | met | schematic |
@@ -142,39 +143,39 @@ stand in `signoff/pending` with their reasons.
 | stage-one input-referred noise, stretch, estimate from .noise | at most 25 uV | 30.402 uV | ss_cold, 105 C | missed, stretch goal | stage1 extracted, rest schematic |
 | comparator decision with 1 mV input, from the clock edge | at most 4 ns | 1.3452 ns | ss_cold, -40 C | met | schematic |
 | bias start-up after the supply ramp | at most 2 us | 0.70065 us | ss_cold, -40 C | met | schematic |
-| modulator averaged DC error at -0.4, 0, +0.4 FS, typical corner, transistors | at most 1 %FS | 0.2185 %FS | tt, 27 C | met | stage1 extracted, rest schematic |
-| modulator averaged DC error at -0.4, 0, +0.4 FS, before trim, transistors | at most 1 %FS | 0.2691 %FS | ss_cold, -40 C | met | stage1 extracted, rest schematic |
-| modulator averaged DC error with device mismatch, typical corner, transistors | at most 1 %FS | 0.3796 %FS | tt, sample 2 | met | stage1 extracted, rest schematic |
+| modulator averaged DC error at -0.4, 0, +0.4 FS, typical corner, transistors | at most 1 %FS | 0.1426 %FS | tt, 27 C | met | stage1 extracted, rest schematic |
+| modulator averaged DC error at -0.4, 0, +0.4 FS, before trim, transistors | at most 1 %FS | 0.2024 %FS | ff_hot, 105 C | met | stage1 extracted, rest schematic |
+| modulator averaged DC error with device mismatch, typical corner, transistors | at most 1 %FS | 0.3796 %FS | tt, sample 4 | met | stage1 extracted, rest schematic |
 | analog power from VDD and VREF while converting, transistors | at most 1.6 mW | 1.005 mW | tt, 27 C | met | stage1 extracted, rest schematic |
 | model against transistors on the averaged DC output | at most 0.5 %FS | | | not measured | |
-| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 64.24 dB | ff_hot, 105 C | missed | model |
-| SNDR stretch, model | at least 75 dB | 64.24 dB | ff_hot, 105 C | missed, stretch goal | model |
-| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -80.17 dBFS | tt, 27 C | met | model |
+| SNDR, -6 dBFS at 60 kHz in 250 kHz, after trim, model | at least 70 dB | 64.43 dB | ff_hot, 105 C | missed | model |
+| SNDR stretch, model | at least 75 dB | 64.43 dB | ff_hot, 105 C | missed, stretch goal | model |
+| in-band idle-channel noise in test mode, after trim, model | at most -76 dBFS | -79.79 dBFS | tt, 27 C | met | model |
 | cancellation logic, self-checking bench against the model | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
 | cancellation logic, outputs known after reset in Icarus | at most 0 | 0 | tt, no corner | met | RTL in Icarus |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 18.98 ns | tt, no corner | met | OpenROAD flow |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.302 ns | tt, no corner | met | OpenROAD flow |
 | routing violations after detailed route | at most 0 | 0 | tt, no corner | met | OpenROAD flow |
 | test mode reads zero with 50 ohm sources holding the pins at +0.4 FS, transistors | -0.1 to 0.1 %FS | 0.0479 %FS | ss_cold, -40 C | met | stage1 extracted, rest schematic |
-| +0.95 FS read within 1% FS from 32 clocks after test mode ends, transistors | -1 to 1 %FS | -0.321 %FS | ss_cold, -40 C | met | stage1 extracted, rest schematic |
-| x2 within its swing per side at +0.95 FS, transistors | at most 0.25 V | 0.2347 V | ff_hot, 105 C | met | stage1 extracted, rest schematic |
+| +0.95 FS read within 1% FS from 32 clocks after test mode ends, transistors | -1 to 1 %FS | -0.2957 %FS | ss_cold, -40 C | met | stage1 extracted, rest schematic |
+| x2 within its swing per side at +0.95 FS, transistors | at most 0.25 V | 0.234 V | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | flash decisions against x2 beyond 10 mV from a threshold, test mode and +0.95 FS, transistors | at most 0 | 1 | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
 | Q1 decisions against the sign of x1 beyond 10 mV, test mode and +0.95 FS, transistors | at most 0 | 0 | tt, 27 C | met | stage1 extracted, rest schematic |
-| retimed bits beyond the rails, test mode and +0.95 FS, transistors | at most 20 mV | 24.93 mV | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
+| retimed bits beyond the rails, test mode and +0.95 FS, transistors | at most 20 mV | 25.3 mV | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
 | Q1 decisions against the sign of x1 beyond 10 mV while converting, transistors | at most 0 | 0 | tt, 27 C | met | stage1 extracted, rest schematic |
-| Q1 decisions against the sign of x1 beyond 10 mV, mismatch samples, transistors | at most 0 | 4 | tt, sample 3 | missed | stage1 extracted, rest schematic |
-| flash decisions against x2 beyond 10 mV from a threshold while converting, transistors | at most 0 | 2 | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
-| retimed bits beyond the rails while converting, transistors | at most 20 mV | 25.38 mV | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
-| retimed bits beyond the rails while converting, mismatch samples, transistors | at most 20 mV | 20.59 mV | tt, sample 1 | missed | stage1 extracted, rest schematic |
+| Q1 decisions against the sign of x1 beyond 10 mV, mismatch samples, transistors | at most 0 | 1 | tt, sample 3 | missed | stage1 extracted, rest schematic |
+| flash decisions against x2 beyond 10 mV from a threshold while converting, transistors | at most 0 | 0 | tt, 27 C | met | stage1 extracted, rest schematic |
+| retimed bits beyond the rails while converting, transistors | at most 20 mV | 25.4 mV | ss_cold, -40 C | missed | stage1 extracted, rest schematic |
+| retimed bits beyond the rails while converting, mismatch samples, transistors | at most 20 mV | 20.62 mV | tt, sample 1 | missed | stage1 extracted, rest schematic |
 | DAC1 steering gates never overlap, so the virtual grounds are never joined, both edges | at least 0 ps | 30.12 ps | ff_hot, 105 C | met | stage1 extracted, rest schematic |
 | DAC1 current left on each side past a +FS input and the idle offset, operating point | at least 0 % | 2.7287 % | ss_cold, -40 C | met | stage1 extracted, rest schematic |
 | DAC1 moves equally late on rising and falling data, so no pulse sign is lengthened | -10 to 10 ps | -5.41 ps | ss_cold, -40 C | met | stage1 extracted, rest schematic |
 | retimed decisions against a 150 mV input right after a 0.5 mV decision, both signs, every comparator | at most 0 | 0 | tt, -40 C | met | schematic |
 | stage-one trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 2 | ss_cold, -40 C | met | model |
 | stage-two trim code chosen by the search, one code to spare at each end, model | 1 to 14 | 13 | ff_hot, 105 C | met | model |
-| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 64.52 dB | ff_hot, 105 C | missed | model |
-| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 57.22 dB | ff_hot, 105 C | missed | model |
-| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.1581 V | ff_hot, 105 C | met | model |
+| SNDR, -6 dBFS at 60 kHz, both OTAs at 60 dB of gain, after trim, model | at least 70 dB | 65.03 dB | ff_hot, 105 C | missed | model |
+| worst SNDR from -6 to 0 dBFS at 60 kHz, after trim, model | at least 70 dB | 57.28 dB | ff_hot, 105 C | missed | model |
+| x2 peak per side from -6 to 0 dBFS, model | at most 0.25 V | 0.1641 V | ff_hot, 105 C | met | model |
 | jitter of the retimed DAC edge, estimate from .noise on the delay line | at most 2e-12 s | 1.488e-12 s | ss_cold, -40 C | met | model |
 <!-- end of results -->
 

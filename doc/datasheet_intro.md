@@ -17,7 +17,7 @@ one to move its idle tones above 400 kHz, and the logic subtracts it again.
 A test pin replaces the input by a zero-input replica at the virtual grounds and brings both raw
 bitstreams out of the logic, so that a production tester can read the idle-channel noise.
 
-The tables and curves come from one `.ci/run` on a clean clone of commit 59430fd, with stage one
+The tables and curves come from one `.ci/run` on a clean clone of commit 5654ee5, with stage one
 simulated from its extracted layout and the other blocks from their schematics. Rows not met
 stand in the project's pending list with their reasons, and the table prints them beside their
 limits.
